@@ -4,9 +4,9 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 TYPICAL_BENCHES := linearity mismatch settling crosstalk stability startup scan overload noise supply sequencer
 
-.PHONY: all rtl gates test pytest signoff pending typical crossings clean
+.PHONY: all rtl gates gds test pytest signoff pending typical crossings clean
 
-all: rtl gates
+all: rtl gates gds
 
 rtl: build/rtl/amux_sequencer.vvp
 
@@ -22,6 +22,13 @@ build/rtl/amux_sequencer_gates.v: rtl/amux_sequencer.sv flow/synth_sequencer.tcl
 
 build/rtl/amux_sequencer_gates.sp: build/rtl/amux_sequencer_gates.v flow/netlist_to_spice.py
 	python3 flow/netlist_to_spice.py $< $@
+
+# array layout, drawn with the kit's PCells
+gds: build/gds/amux_array.gds
+
+build/gds/amux_array.gds: layout/amux_array.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/amux_array.py $@
 
 # the checks that CI runs
 test: all pytest signoff pending
@@ -43,7 +50,8 @@ clean:
 	rm -rf build
 
 # block benches once at the crossings outside the locked corners
-CROSSINGS := ss_cold ss_cold_hv ss_bcs_cold ff_wcs_cold
+CROSSINGS := ss_cold ss_cold_hv ff_bcs_hot_lv sf_cold ss_bcs_cold ff_wcs_cold
+BLOCK_BENCHES := bias_block channel_block idle_block level_flip level_powerup tia_loop tia_step linearity
 crossings:
-	@for corner in $(CROSSINGS); do for bench in level_flip level_powerup tia_loop tia_step linearity; do \
-	  signoff sim benches/blocks.toml $$bench --corner $$corner || exit 1; done; done
+	@status=0; for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
+	  signoff sim benches/blocks.toml $$bench --corner $$corner || status=1; done; done; exit $$status

@@ -1,4 +1,4 @@
-anode-mux loop gain of both bus TIAs, Tian probe, the real array on the bus
+anode-mux loop gain of both bus TIAs in each state of use, Tian probe, the real array on the bus
 .include spice/amux_array.sp
 
 vdd vdd 0 {vdd}
@@ -29,8 +29,10 @@ rs1p vm inp1 1k
 rs1n vm inn1 1k
 rs2p vm inp2 1k
 rs2n vm inn2 1k
-rs3p vm inp3 1k
-rs3n vm inn3 1k
+vin3p s3p vm dc 0
+vin3n s3n vm dc 0
+rs3p s3p inp3 1k
+rs3n s3n inn3 1k
 rs4p vm inp4 1k
 rs4n vm inn4 1k
 rs5p vm inp5 1k
@@ -53,51 +55,84 @@ iproben 0 fbn dc 0 ac 0
 cloadn outn 0 10p
 
 .control
-* Middlebrook's double injection, one loop at a time
-* Tv from the voltage run and Ti from the current run give T = (Tv Ti - 1)/(Tv + Ti + 2).
+* states of use
+* 1: channel 3 on at zero input. 2: every enable low, as in each gap of a scan.
+* 3 and 4: channel 3 overloaded at +0.8 V and -0.8 V, so one clamp of each TIA conducts.
+* Middlebrook's double injection, one loop at a time. Tv from the voltage run and Ti from the
+* current run give T = (Tv Ti - 1)/(Tv + Ti + 2).
 set complete = 1
-foreach side p n
-  alter @vprobe{$side}[acmag] = 1
-  alter @iprobe{$side}[acmag] = 0
-  ac dec 50 1k 1g
-  set voltage_run = $curplot
-  alter @vprobe{$side}[acmag] = 0
-  alter @iprobe{$side}[acmag] = 1
-  ac dec 50 1k 1g
-  alter @iprobe{$side}[acmag] = 0
-
-  let feedback = {$voltage_run}.v(fb{$side})
-  let tv = (1 - feedback)/feedback
-  let injected = -i(vprobe{$side})
-  let ti = -injected/(injected + 1)
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let magnitude = db(loop)
-  let phase = 180/pi*cph(loop)
-
-  * crossings, preset so that a missed one is seen
-  let unity = -1
-  let crossing_phase = 1
-  meas ac unity when magnitude=0 fall=1
-  if unity > 0
-    meas ac crossing_phase find phase at=unity
+op
+let high = v(vddd)
+set level = $&high
+foreach state 1 2 3 4
+  alter ven3 dc = $level
+  alter vin3p dc = 0
+  alter vin3n dc = 0
+  if $state = 2
+    alter ven3 dc = 0
   end
-  if unity > 0 and crossing_phase < 0
-    let margin = 180 + crossing_phase
-    let megahertz = unity/1e6
-    set margin_{$side} = "$&margin"
-    set unity_{$side} = "$&megahertz"
-  else
-    set complete = 0
+  if $state = 3
+    alter vin3p dc = 0.4
+    alter vin3n dc = -0.4
   end
+  if $state = 4
+    alter vin3p dc = -0.4
+    alter vin3n dc = 0.4
+  end
+  set state_worst = 180
+  foreach side p n
+    alter @vprobe{$side}[acmag] = 1
+    alter @iprobe{$side}[acmag] = 0
+    ac dec 50 1k 1g
+    set voltage_run = $curplot
+    alter @vprobe{$side}[acmag] = 0
+    alter @iprobe{$side}[acmag] = 1
+    ac dec 50 1k 1g
+    alter @iprobe{$side}[acmag] = 0
+
+    let feedback = {$voltage_run}.v(fb{$side})
+    let tv = (1 - feedback)/feedback
+    let injected = -i(vprobe{$side})
+    let ti = -injected/(injected + 1)
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    let magnitude = db(loop)
+    let phase = 180/pi*cph(loop)
+
+    * crossings, preset so that a missed one is seen
+    let unity = -1
+    let crossing_phase = 1e6
+    meas ac unity when magnitude=0 fall=1
+    if unity > 0
+      meas ac crossing_phase find phase at=unity
+    end
+    * The unwrapped phase can start a turn away in the clamp states, so the margin is folded
+    * into -180 to 180 degrees.
+    if unity > 0 and crossing_phase < 1e5
+      let margin = 180 + crossing_phase
+      let turns = floor((margin + 180)/360)
+      let margin = margin - 360*turns
+      if margin < $state_worst
+        set state_worst = "$&margin"
+      end
+      if $state = 1
+        let megahertz = unity/1e6
+        set unity_{$side} = "$&megahertz"
+      end
+    else
+      set complete = 0
+    end
+  end
+  set worst_{$state} = "$state_worst"
 end
 
 if $complete > 0
-  let pm_p_deg = $margin_p
-  let pm_n_deg = $margin_n
+  let pm_on_deg = $worst_1
+  let pm_off_deg = $worst_2
+  let pm_clamp_deg = min($worst_3, $worst_4)
   let unity_p_mhz = $unity_p
   let unity_n_mhz = $unity_n
-  let phase_margin_deg = min(pm_p_deg, pm_n_deg)
-  print pm_p_deg pm_n_deg unity_p_mhz unity_n_mhz phase_margin_deg
+  let phase_margin_deg = min(min(pm_on_deg, pm_off_deg), pm_clamp_deg)
+  print pm_on_deg pm_off_deg pm_clamp_deg unity_p_mhz unity_n_mhz phase_margin_deg
 else
   echo loop gain crossing not found
 end

@@ -1,4 +1,4 @@
-anode-mux supply current over one scan frame at dwell 2, synthesized sequencer on transistors
+anode-mux supply current over two scan slots at dwell 14, synthesized sequencer on transistors
 .include benches/fixture.sp
 .include build/rtl/amux_sequencer_gates.sp
 
@@ -23,12 +23,12 @@ xclock clk clock_source drive 0 sg13g2_buf_2
 xreset rst_n reset_source drive 0 sg13g2_buf_2
 xrun run run_source drive 0 sg13g2_buf_2
 
-* sequencer on VDDD, mask 8'hff, enables through kit buffers
-* Dwell 2 is the shortest and switches the enables most often, so its mean current bounds every
-* longer dwell. It also keeps this gate-level run near 0.7 us.
+* sequencer on VDDD, mask 8'h03, dwell 14
+* Two slots of the product's dwell, 640 ns, keep this gate-level run near 0.8 us. The mean is taken
+* from one rise of EN0 to the next, so the window holds two whole slots, gaps included.
 xsequencer clk rst_n run
-+ vddd vddd vddd vddd vddd vddd vddd vddd
-+ 0 vddd 0 0 0 0 0 0
++ vddd vddd 0 0 0 0 0 0
++ 0 vddd vddd vddd 0 0 0 0
 + seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 chan0 chan1 chan2 sample vddd 0 amux_sequencer_gates
 xbuffer0 en0 seq0 vddd 0 sg13g2_buf_2
 xbuffer1 en1 seq1 vddd 0 sg13g2_buf_2
@@ -39,21 +39,25 @@ xbuffer5 en5 seq5 vddd 0 sg13g2_buf_2
 xbuffer6 en6 seq6 vddd 0 sg13g2_buf_2
 xbuffer7 en7 seq7 vddd 0 sg13g2_buf_2
 
-.save i(vdd) i(vddd) v(xfix.xdut.enh0) v(xfix.xdut.enh7)
+.save v(vdd) i(vdd) i(vddd) v(xfix.xdut.enh0)
 .control
-tran 0.2n 0.74u 0 2n
+tran 0.2n 0.78u 0 2n
 
-* one frame, from the edge that first sees run high to the last enable falling
-meas tran analog avg i(vdd) from=70n to=710n
-meas tran core avg i(vddd) from=70n to=710n
-meas tran first_on when v(xfix.xdut.enh0)=1.65 rise=1
-meas tran last_off when v(xfix.xdut.enh7)=1.65 fall=1
-if first_on > 70n and last_off > first_on and last_off < 0.73u
+* A failed measure keeps its old value, so each is preset out of range.
+let half = v(vdd)[0]/2
+let first_on = -1
+let second_on = -1
+meas tran first_on when v(xfix.xdut.enh0)=$&half rise=1
+meas tran second_on when v(xfix.xdut.enh0)=$&half rise=2
+let period = second_on - first_on
+if first_on > 70n and abs(period - 640n) < 5n
+  meas tran analog avg i(vdd) from=$&first_on to=$&second_on
+  meas tran core avg i(vddd) from=$&first_on to=$&second_on
   let idd_ma = -1e3 * (analog + core)
   let core_ua = -1e6 * core
   print idd_ma core_ua
 else
-  echo frame not found
+  echo two slots not found
 end
 .endc
 .end

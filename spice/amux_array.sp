@@ -18,18 +18,4 @@ xch7 INP7 INN7 IOP ION EN7 VL VH VDD VSS amux_channel
 * and the gain takes over 1 us to recover.
 xidle EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 VM VL VH VDD VSS amux_idle
 
-* estimated wire loads
-* The bus lines run about 560 um on Metal3 (eight 60 um cells and two dummies) beside a VSS line,
-* taken as 0.18 fF/um for area, fringe and the neighbour. Each enable runs about 200 um on Metal2.
-xwop IOP VSS cparasitic c=100f
-xwon ION VSS cparasitic c=100f
-xwe0 EN0 VSS cparasitic c=30f
-xwe1 EN1 VSS cparasitic c=30f
-xwe2 EN2 VSS cparasitic c=30f
-xwe3 EN3 VSS cparasitic c=30f
-xwe4 EN4 VSS cparasitic c=30f
-xwe5 EN5 VSS cparasitic c=30f
-xwe6 EN6 VSS cparasitic c=30f
-xwe7 EN7 VSS cparasitic c=30f
-
 .ends amux_array

@@ -25,7 +25,7 @@ xpc1 VCP IBIAS VSS VSS sg13_hv_nmos w=2.5u l=2u        ; 5 uA out of the cascode
 xpc2 VCP VCP VDD VDD sg13_hv_pmos w=1u l=3u            ; weak diode sets XP about 0.35 V below VDD
 
 * mid-rail reference
-xrm1 VDD VM VSS rppd w=0.5u l=284u b=0                  ; shorter, because the upper half sits higher above the substrate
+xrm1 VDD VM VSS rppd w=0.5u l=300u b=0                  ; 156 kOhm, about 10 uA from VDD
 xrm2 VM VSS VSS rppd w=0.5u l=300u b=0                  ; matches xrm1
 
 * decoupling

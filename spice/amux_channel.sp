@@ -32,16 +32,14 @@ xkp2 SP2 EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u       ; matches xkp1
 xdn1 IOP EN DN1 VSS sg13_hv_nmos w=2u l=0.45u         ; drain has Vds to spare, small injection
 xdn2 ION EN DN2 VSS sg13_hv_nmos w=2u l=0.45u         ; matches xdn1
 
-* PMOS pair, each in its own well tied to its source
-* The kit has no plain n-well diode. Its isolation-box model with the box tied to the well leaves
-* only the well-to-substrate junction, which is what we need here.
-xmp1 DP1 INP SP1 SP1 sg13_hv_pmos w=40u l=1u ng=4     ; twice the NMOS width for the lower mobility
-xmp2 DP2 INN SP2 SP2 sg13_hv_pmos w=40u l=1u ng=4     ; matches xmp1
-xwp1 SP1 SP1 VSS isolbox w=20u l=12u                 ; well to substrate, about 45 fF, left out by the PSP model
-xwp2 SP2 SP2 VSS isolbox w=20u l=12u                 ; as xwp1
+* PMOS pair, in the channel's VDD well
+* A well tied to each source would save the body effect, but its junction to the substrate then
+* loads the source node and cannot be extracted. The shared well keeps the headroom at ss_cold.
+xmp1 DP1 INP SP1 VDD sg13_hv_pmos w=40u l=1u ng=4     ; twice the NMOS width for the lower mobility
+xmp2 DP2 INN SP2 VDD sg13_hv_pmos w=40u l=1u ng=4     ; matches xmp1
 
 * PMOS-side transfer gate
-xgpp SP1 VSS SP2 VDD sg13_hv_pmos w=2u l=2.35u        ; R near 23 kOhm, same gain as the NMOS side
+xgpp SP1 VSS SP2 VDD sg13_hv_pmos w=2u l=2.05u        ; R near 20 kOhm, shorter for the body effect as on the NMOS side
 xgpn SP1 VDD SP2 VSS sg13_hv_nmos w=1u l=1u           ; complementary half, off at this source level
 
 * PMOS tails and their switches
