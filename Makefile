@@ -26,7 +26,7 @@ build/rtl/amux_sequencer_gates.sp: build/rtl/amux_sequencer_gates.v flow/netlist
 # array layout, drawn with the kit's PCells
 gds: build/gds/amux_array.gds
 
-build/gds/amux_array.gds: layout/amux_array.py
+build/gds/amux_array.gds: layout/amux_array.py spice/amux_channel.sp spice/amux_idle.sp
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/amux_array.py $@
 

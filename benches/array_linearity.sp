@@ -3,7 +3,10 @@ amux_array alone: differential bus current of channel 3 over the input range, bu
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vlt vht vm vdd 0 amux_bias
+xbias ibias vl vh vlt vht vmbias vdd 0 amux_bias
+
+* A stiff VM, because the bus's common-mode current would move the divider's own VM with the input.
+vmid vm 0 {vdd/2}
 
 * front ends through 1 kOhm, channel 3 swept and the others at VM
 vdiff vdiff 0 0
@@ -33,7 +36,9 @@ xarray inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp
 viop vm iop 0
 vion vm ion 0
 
-.options reltol=1e-6 vntol=1e-9
+* With the default gmin the first point of a sweep on the extracted array came out 0.6 uA off on
+* the bus, while the same point reached from its neighbour did not.
+.options reltol=1e-6 vntol=1e-9 gmin=1e-15
 .control
 set wr_singlescale
 set wr_vecnames

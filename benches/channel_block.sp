@@ -3,7 +3,10 @@ amux_channel alone: transconductance into a bus held at VM
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vlt vht vm vdd 0 amux_bias
+xbias ibias vl vh vlt vht vmbias vdd 0 amux_bias
+
+* A stiff VM, because the bus's common-mode current would move the divider's own VM with the input.
+vmid vm 0 {vdd/2}
 
 * front end through 1 kOhm, bus lines held at VM by the bench
 vdiff vdiff 0 0
@@ -16,7 +19,9 @@ vion vm ion 0
 ven en 0 {vdd}
 xdut inp inn iop ion en vl vh vdd 0 amux_channel
 
-.options reltol=1e-6 vntol=1e-9
+* With the default gmin the first point of a sweep on the extracted array came out 0.6 uA off on
+* the bus, while the same point reached from its neighbour did not.
+.options reltol=1e-6 vntol=1e-9 gmin=1e-15
 .control
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,13 @@ ven5 en5 0 0
 ven6 en6 0 0
 ven7 en7 0 0
 
-.options reltol=1e-6 vntol=1e-9
+* With the default gmin the first point of a sweep on the extracted array came out 0.6 uA off on
+* the bus, while the same point reached from its neighbour did not.
+.options reltol=1e-6 vntol=1e-9 gmin=1e-15
+
+* Under mismatch the DC point with a channel on was not always found from scratch, so the outputs
+* and VM start at mid-rail.
+.nodeset v(vm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames

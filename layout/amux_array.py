@@ -1,0 +1,710 @@
+"""Transistor layout of amux_array, drawn with the SG13G2 kit's PCells."""
+
+import os
+import sys
+import tempfile
+from collections import defaultdict
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+
+# kit rule values (um)
+GRID = 0.005
+CONT = 0.16              # Cnt.a
+CONT_SPACE = 0.18        # Cnt.b
+POLY_ENCLOSURE = 0.07    # Cnt.d
+M1_ENDCAP = 0.05         # M1.c1
+VIA = 0.19               # V1.a, Vn.a
+VIA_ENCLOSURE = 0.05     # V1.c1, Vn.c1 endcap, taken on every side
+PAD = 0.40               # Mn.d needs 0.144 um2 for a lone via landing
+STRIP = 0.16             # the PCell's source and drain Metal1
+TRACK = VIA + 2 * VIA_ENCLOSURE
+TRACK_PITCH = 0.50       # Mn.b 0.21 between 0.29 um tracks
+BAR = CONT + 2 * M1_ENDCAP
+BAR_CLEAR = 0.22         # M1.e from the strip ends, which also keeps Cnt.e (0.14) on the poly contacts
+BAR_PITCH = 0.60
+TAP = 0.60               # height of a tap rail
+TAP_GAP = 0.62           # NW.c1, NW.d1 and room for a dummy's gate contact
+ISLAND_GAP = 0.40        # Act.b is 0.21
+DEVICE_GAP = 0.60
+STUB = 0.30
+STUB_PITCH = 0.90
+TOP_VIA = 0.42           # TV1.a
+TOP_VIA_M5 = 0.10        # TV1.c
+TOP_VIA_TM1 = 0.42       # TV1.d
+TOP_METAL = 1.64         # TM1.a
+PSD_ENCLOSURE = 0.40     # pSD.i1, as the PCell draws it
+WELL_ENCLOSURE = 0.62    # NW.c1, NW.e1
+TGO_ENCLOSURE = 0.62
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
+
+# the PCell's diffusion: 0.34 from its edge to the first gate, a contacted strip of 0.38 between gates
+GATE_END, GATE_SPACE = 0.34, 0.38
+
+# row floorplan (um)
+PITCH = 60.0
+LEFT_COLUMN, RIGHT_COLUMN = 2.0, PITCH - 2.0
+LEFT_BIAS, RIGHT_BIAS = 1.0, PITCH - 1.0
+STRAP = 0.40
+BUS_PITCH = 1.0
+BUS_CLEAR = 0.35         # Mn.e is 0.24
+SMALL_BAR_LEVELS = 5
+LINE_END = 0.20          # past the last via of a track or stub
+
+# tail rows, common centroid over the rows of a block
+NMOS_TAIL_ROWS = [("TN1", "TN2"), ("TN2", "TN1"), ("TN1", "TN2")]
+PMOS_TAIL_ROWS = [("TP1", "TP2"), ("TP2", "TP1"), ("TP1", "TP2"), ("TP2", "TP1")]
+
+SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice")
+
+
+def read_sizes(path):
+    """Finger width, length, finger count and model of every device in each subcircuit of a SPICE file."""
+    sizes, circuit = {}, None
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            circuit = sizes.setdefault(words[1], {})
+        elif words[0][0] in "xX" and circuit is not None:
+            values = dict(word.split("=") for word in words if "=" in word)
+            if "w" in values and "l" in values:
+                count = int(values.get("ng", "1"))
+                model = next(word for word in words[1:] if "=" not in word and word.startswith(("sg13", "cap")))
+                circuit[words[0]] = (number(values["w"]) / count, number(values["l"]), count, model)
+    return sizes
+
+
+def number(text):
+    return float(text.rstrip("u"))
+
+
+def active_width(length, fingers):
+    return 2 * GATE_END + fingers * length + (fingers - 1) * GATE_SPACE
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Kit:
+    """Creates the kit's PCells and keeps whatever they print, which is how a broken device shows."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cache = {}
+        self.printed = []
+        self.quiet(lambda: __import__("sg13g2_pycell_lib"))
+
+    def quiet(self, action):
+        sys.stdout.flush()
+        sys.stderr.flush()
+        saved = os.dup(1), os.dup(2)
+        with tempfile.TemporaryFile(mode="w+") as log:
+            os.dup2(log.fileno(), 1)
+            os.dup2(log.fileno(), 2)
+            try:
+                result = action()
+            finally:
+                sys.stdout.flush()
+                sys.stderr.flush()
+                os.dup2(saved[0], 1)
+                os.dup2(saved[1], 2)
+                os.close(saved[0])
+                os.close(saved[1])
+            log.seek(0)
+            text = log.read()
+        if text.strip():
+            self.printed.append(text)
+        return result
+
+    def cell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            values = {item: f"{value:g}u" if isinstance(value, float) else value for item, value in params.items()}
+            self.cache[key] = self.quiet(lambda: self.layout.create_cell(name, "SG13_dev", values))
+            if self.cache[key] is None:
+                raise RuntimeError(f"the kit has no PCell {name}")
+        return self.cache[key]
+
+    def broken(self):
+        return [text for text in self.printed if "Traceback" in text or "Error" in text]
+
+
+class Sheet:
+    """One cell that we draw into."""
+
+    def __init__(self, kit, name):
+        self.kit = kit
+        self.layout = kit.layout
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(index).insert(shape)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def stack(self, x, y, low, high):
+        """Vias from metal `low` up to metal `high`, with landing pads on the metals between."""
+        for metal in range(low, high):
+            self.square(f"v{metal}", x, y, VIA)
+        for metal in range(low + 1, high):
+            self.square(f"m{metal}", x, y, PAD)
+
+    def stub(self, x, y1, y2, metal=4):
+        self.box(f"m{metal}", x - STUB / 2, min(y1, y2) - LINE_END, x + STUB / 2, max(y1, y2) + LINE_END)
+
+    def hline(self, metal, x1, x2, y, width):
+        self.box(f"m{metal}", x1, y - width / 2, x2, y + width / 2)
+
+    def label(self, metal, text, x, y):
+        index = self.layout.layer(*TEXT[metal])
+        self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def tap_rail(self, kind, x, y, length):
+        self.place(self.kit.cell("ptap1" if kind == "n" else "ntap1", w=length, l=TAP), x, y)
+
+
+class Mos:
+    """A kit MOS placed with its active's lower left corner at (x, y), its fingers read back from the PCell."""
+
+    def __init__(self, sheet, kind, x, y, width, length, strips, gates, dummy):
+        assert len(strips) == len(gates) + 1
+        pcell = sheet.kit.cell("nmosHV" if kind == "n" else "pmosHV",
+                               w=snap(width * len(gates)), l=length, ng=str(len(gates)))
+        sheet.place(pcell, x, y)
+        layout = sheet.layout
+        metal = db.Region(pcell.begin_shapes_rec(layout.layer(*LAYERS["m1"])))
+        poly = db.Region(pcell.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
+        self.strip_x = sorted(x + box.center().x * layout.dbu for box in (p.bbox() for p in metal.each_merged()))
+        self.poly_x = sorted((x + p.bbox().left * layout.dbu, x + p.bbox().right * layout.dbu) for p in poly.each_merged())
+        if len(self.strip_x) != len(strips) or len(self.poly_x) != len(gates):
+            raise RuntimeError(f"{kind}mosHV w={width} l={length} ng={len(gates)} was drawn without its contacts")
+        self.y1, self.y2 = y, y + width
+        self.width, self.length = width, length
+        self.strips, self.gates, self.dummy = strips, gates, dummy
+        self.x = x
+        self.right = x + active_width(length, len(gates))
+
+
+class Row:
+    """Devices aligned at `edge`, with a tap rail on one side and Metal1 gate bars on the other.
+
+    Every source or drain net has its own Metal2 track depth and every gate net its own bar level,
+    so a track or bar can run the full row. With up=-1 the row is mirrored, bars below.
+    """
+
+    def __init__(self, sheet, sizes, kind, edge, up, depth, rail_net, tracks, bars):
+        self.sizes = sizes
+        self.sheet, self.kind, self.edge, self.up, self.depth = sheet, kind, edge, up, depth
+        self.rail_net, self.tracks, self.bars = rail_net, tracks, bars
+        self.rail = edge - up * (depth + TAP_GAP + TAP / 2)
+        self.devices = []
+        self.track_x = defaultdict(list)
+        self.bar_x = defaultdict(list)
+        self.x = None
+
+    def inside(self, depth):
+        return self.edge - self.up * depth
+
+    def outside(self, height):
+        return self.edge + self.up * height
+
+    def track_y(self, net):
+        return self.inside(0.25 + TRACK_PITCH * self.tracks[net])
+
+    def bar_y(self, net):
+        return self.outside(BAR_CLEAR + BAR / 2 + BAR_PITCH * self.bars[net])
+
+    def outer(self):
+        """The far side of the bars, where the next rail or row may start."""
+        return self.outside(BAR_PITCH * max(self.bars.values(), default=0) + 0.6)
+
+    def add(self, x, name, strips, gates, dummy=False, gap=DEVICE_GAP):
+        width, length = self.sizes[name][:2]
+        if x is None:
+            x = self.x + gap
+        y = self.edge - width if self.up > 0 else self.edge
+        device = Mos(self.sheet, self.kind, x, y, width, length, strips, gates, dummy)
+        self.devices.append(device)
+        self.x = device.right
+        return device
+
+    def group(self, name, islands, dummy_net, gap):
+        """A matched group: dummies sized as `name` at both ends and the islands between."""
+        self.add(None, name, [dummy_net] * 2, [dummy_net], dummy=True, gap=gap)
+        for strips, gates in islands:
+            self.add(None, name, strips, gates, gap=ISLAND_GAP)
+        self.add(None, name, [dummy_net] * 2, [dummy_net], dummy=True, gap=ISLAND_GAP)
+
+    def finish(self):
+        sheet, up = self.sheet, self.up
+        for device in self.devices:
+            far = device.y1 if up > 0 else device.y2
+            near = device.y2 if up > 0 else device.y1
+            for x, net in zip(device.strip_x, device.strips):
+                if device.dummy or net == self.rail_net:
+                    sheet.box("m1", x - STRIP / 2, far, x + STRIP / 2, self.rail)
+                elif net in self.tracks:
+                    y = self.track_y(net)
+                    reach = abs(y - near) + TRACK / 2
+                    if reach > device.width:
+                        sheet.box("m1", x - STRIP / 2, near, x + STRIP / 2, near - up * reach)
+                    sheet.square("m1", x, y, TRACK)
+                    sheet.square("v1", x, y, VIA)
+                    self.track_x[net].append(x)
+                elif net in self.bars:
+                    # a strip that rises straight into its gate bar, as an inverter output does
+                    sheet.box("m1", x - STRIP / 2, near, x + STRIP / 2, self.bar_y(net))
+                    self.bar_x[net].append(x)
+                else:
+                    raise RuntimeError(f"strip net {net} has no track in this row")
+            for (x1, x2), net in zip(device.poly_x, device.gates):
+                if device.dummy:
+                    self.contacts(x1, x2, far, -up, 0)
+                elif net in self.bars:
+                    level = self.bars[net]
+                    xs = self.contacts(x1, x2, near, up, level)
+                    self.bar_x[net] += [xs[0] - CONT / 2, xs[-1] + CONT / 2]
+                else:
+                    raise RuntimeError(f"gate net {net} has no bar in this row")
+            if self.kind == "p":
+                sheet.box("psd", device.x - PSD_ENCLOSURE, device.y1 - PSD_ENCLOSURE,
+                          device.right + PSD_ENCLOSURE, device.y2 + PSD_ENCLOSURE)
+            if device.dummy:
+                # the dummy's gate and both strips on one Metal1 block, tied to the rail
+                left, right = device.strip_x[0] - STRIP / 2, device.strip_x[-1] + STRIP / 2
+                sheet.box("m1", left, far, right, far - up * (BAR_CLEAR + BAR))
+
+    def contacts(self, x1, x2, edge, up, level):
+        """Poly extension and contacts at a bar level outside the active edge; returns contact centres."""
+        base = BAR_CLEAR + BAR_PITCH * level
+        self.sheet.box("poly", x1, edge, x2, edge + up * (base + M1_ENDCAP + CONT + POLY_ENCLOSURE))
+        count = max(1, int((x2 - x1 - 2 * POLY_ENCLOSURE + CONT_SPACE) / (CONT + CONT_SPACE)))
+        span = count * CONT + (count - 1) * CONT_SPACE
+        start = (x1 + x2) / 2 - span / 2 + CONT / 2
+        xs = [start + i * (CONT + CONT_SPACE) for i in range(count)]
+        y = edge + up * (base + BAR / 2)
+        for x in xs:
+            self.sheet.square("cont", x, y, CONT)
+        self.sheet.box("m1", xs[0] - BAR / 2, y - BAR / 2, xs[-1] + BAR / 2, y + BAR / 2)
+        return xs
+
+    def reach_track(self, net, x):
+        """Run a track to a stub at x and put the via stack from Metal2 to Metal4 there."""
+        self.track_x[net].append(x)
+        self.sheet.stack(x, self.track_y(net), 2, 4)
+        return self.track_y(net)
+
+    def reach_bar(self, net, x):
+        self.bar_x[net] += [x - 0.25, x + 0.25]
+        self.sheet.stack(x, self.bar_y(net), 1, 4)
+        return self.bar_y(net)
+
+    def draw_wires(self):
+        for net, xs in self.track_x.items():
+            # a track between stacked vias alone would be under the Mn.d area
+            middle, half = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + LINE_END, 0.3)
+            self.sheet.hline(2, middle - half, middle + half, self.track_y(net), TRACK)
+        for net, xs in self.bar_x.items():
+            self.sheet.hline(1, min(xs) - M1_ENDCAP, max(xs) + M1_ENDCAP, self.bar_y(net), BAR)
+
+
+class Plan:
+    """The vertical plan that every cell of the row shares, so that rails, wells and bus line up."""
+
+    def __init__(self, sizes):
+        channel = sizes["amux_channel"]
+        self.n_tail, self.p_tail = channel["xtn1"][0], channel["xtp1"][0]
+        small = [size for cell in ("amux_channel", "amux_idle") for name, size in sizes[cell].items()
+                 if not name.startswith("xt")]
+        self.n_small = max(size[0] for size in small if size[3] == "sg13_hv_nmos")
+        self.p_small = max(size[0] for size in small if size[3] == "sg13_hv_pmos")
+        rail = 0.0
+        self.rails_n = [rail]
+        self.n_tail_edges = []
+        for _ in NMOS_TAIL_ROWS:
+            edge = rail + TAP + TAP_GAP + self.n_tail
+            self.n_tail_edges.append(edge)
+            rail = edge + BAR_PITCH
+            self.rails_n.append(rail)
+        self.small_n = rail + TAP + TAP_GAP + self.n_small
+        # the small rows' bars and the via pads on them stay clear of the bus Metal3
+        hanging = BAR_CLEAR + BAR / 2 + BAR_PITCH * (SMALL_BAR_LEVELS - 1) + PAD / 2
+        self.shield_rail = self.small_n + hanging + BUS_CLEAR
+        self.rails_n.append(self.shield_rail)
+        self.bus_width = 0.6
+        self.bus = {net: self.shield_rail + TAP / 2 + BUS_PITCH * i
+                    for i, net in enumerate(("VSS_LOW", "IOP", "ION", "VSS_HIGH"))}
+        self.small_p = self.bus["VSS_HIGH"] + self.bus_width / 2 + BUS_CLEAR + hanging
+        # the well starts above the bus, so that both lines see the same substrate under them
+        self.well_bottom = self.small_p - WELL_ENCLOSURE - 1.0
+        rail = self.small_p + self.p_small + TAP_GAP
+        self.rails_p = [rail]
+        self.p_tail_edges = []
+        for _ in PMOS_TAIL_ROWS:
+            edge = rail + TAP + TAP_GAP + self.p_tail
+            self.p_tail_edges.append(edge)
+            rail = edge + BAR_PITCH
+            self.rails_p.append(rail)
+        self.top = rail + TAP
+        self.well_top = self.top + WELL_ENCLOSURE
+        # Metal5 lines along the row: bias and enables over the NMOS tails, VH over the PMOS tails
+        self.m5 = {"VL": 2.0, "VM": 3.0}
+        self.m5.update({f"EN{k}": 4.0 + k for k in range(8)})
+        self.m5["VH"] = self.p_tail_edges[-1] - self.p_tail / 2
+        self.m5_width = 0.5
+
+
+def frame(sheet, plan, width):
+    """Rails, straps, n-well and thick oxide common to every cell of the row."""
+    for y in plan.rails_n:
+        sheet.tap_rail("n", 0, y, width)
+    for y in plan.rails_p:
+        sheet.tap_rail("p", 0, y, width)
+    # the rails' own Metal1 stops short of the cell's sides, so the straps reach into the neighbour
+    sheet.box("m1", -0.3, plan.rails_n[0], STRAP, plan.rails_n[-1] + TAP)
+    sheet.box("m1", -0.3, plan.rails_p[0], STRAP, plan.rails_p[-1] + TAP)
+    # well and thick oxide run past the cell's sides, where they merge with the neighbours'
+    sheet.box("nwell", -WELL_ENCLOSURE, plan.well_bottom, width + WELL_ENCLOSURE, plan.well_top)
+    sheet.box("tgo", -TGO_ENCLOSURE, -TGO_ENCLOSURE, width + TGO_ENCLOSURE, plan.well_top)
+    # lower shield to its rail; the upper shield comes down a stub
+    for x in (3.0, width - 3.0):
+        sheet.stack(x, plan.bus["VSS_LOW"], 1, 3)
+
+
+def tail_rows(sheet, plan, sizes, kind):
+    """The tail block: ABBA and BAAB rows, sources on the rail below, drains on two tracks."""
+    edges = plan.n_tail_edges if kind == "n" else plan.p_tail_edges
+    patterns = NMOS_TAIL_ROWS if kind == "n" else PMOS_TAIL_ROWS
+    rail_net, bias, name = ("VSS", "VL", "xtn1") if kind == "n" else ("VDD", "VH", "xtp1")
+    width, length = sizes[name][:2]
+    first, second = ("TN1", "TN2") if kind == "n" else ("TP1", "TP2")
+    bias_x = LEFT_BIAS if kind == "n" else RIGHT_BIAS
+    block = 2 * (active_width(length, 1) + ISLAND_GAP) + active_width(length, 4)
+    ys = defaultdict(list)
+    for edge, (a, b) in zip(edges, patterns):
+        row = Row(sheet, sizes, kind, edge, +1, width, rail_net, {first: 3, second: 5}, {bias: 0})
+        row.x = (PITCH - block) / 2 - DEVICE_GAP
+        row.group(name, [([a, rail_net, b, rail_net, a], [bias] * 4)], rail_net, DEVICE_GAP)
+        row.finish()
+        ys[first].append(row.reach_track(first, LEFT_COLUMN))
+        ys[second].append(row.reach_track(second, RIGHT_COLUMN))
+        ys[bias].append(row.reach_bar(bias, bias_x))
+        row.draw_wires()
+    return ys
+
+
+def tail_columns(sheet, plan, ys_n, ys_p):
+    for ys, x in ((ys_n["TN1"], LEFT_COLUMN), (ys_n["TN2"], RIGHT_COLUMN),
+                  (ys_p["TP1"], LEFT_COLUMN), (ys_p["TP2"], RIGHT_COLUMN)):
+        sheet.stub(x, min(ys), max(ys))
+    sheet.stub(LEFT_BIAS, plan.m5["VL"], max(ys_n["VL"]))
+    sheet.square("v4", LEFT_BIAS, plan.m5["VL"], VIA)
+    sheet.stub(RIGHT_BIAS, min(ys_p["VH"]), max(ys_p["VH"]))
+    sheet.square("v4", RIGHT_BIAS, plan.m5["VH"], VIA)
+
+
+SMALL_N_TRACKS = {"DN1": 0, "SN1": 1, "DN2": 2, "SN2": 3, "TN1": 4, "TN2": 5, "SP1": 6, "SP2": 7, "IOP": 8, "ION": 9}
+SMALL_P_TRACKS = {"DP1": 0, "SP1": 1, "DP2": 2, "SP2": 3, "TP1": 4, "TP2": 5, "SN1": 6, "SN2": 7, "IOP": 8, "ION": 9}
+SMALL_N_BARS = {"INP": 0, "INN": 1, "ENB": 2, "EN": 3, "VDD": 4}
+SMALL_P_BARS = {"INP": 0, "INN": 1, "ENB": 2, "EN": 3, "VSS": 4}
+CHANNEL_STUBS = ["EN", "ENB", "VDD", "VSS", "SN1", "SN2", "SP1", "SP2"]
+
+
+def spread(stubs):
+    """Stubs that cross the bus must keep their pitch, whatever sizes the netlist gives."""
+    xs = sorted(stubs.values())
+    if any(b - a < STUB_PITCH - 1e-6 for a, b in zip(xs, xs[1:])):
+        raise RuntimeError(f"Metal4 stubs closer than {STUB_PITCH} um: {sorted(stubs.items(), key=lambda t: t[1])}")
+
+
+def channel(kit, plan, sizes):
+    sizes = sizes["amux_channel"]
+    sheet = Sheet(kit, "amux_channel")
+    frame(sheet, plan, PITCH)
+    ys_n = tail_rows(sheet, plan, sizes, "n")
+    ys_p = tail_rows(sheet, plan, sizes, "p")
+
+    # PMOS switches, parkers, inverter, pair and transfer gate, mirrored towards the bus
+    high = Row(sheet, sizes, "p", plan.small_p, -1, plan.p_small, "VDD", SMALL_P_TRACKS, SMALL_P_BARS)
+    high.add(4.0, "xsp1", ["TP1", "SP1"], ["ENB"])
+    high.add(None, "xkp1", ["SP1", "VDD"], ["EN"], gap=ISLAND_GAP)
+    high.add(None, "xinvp", ["VDD", "ENB"], ["EN"])
+    drain_p1 = high.add(None, "xdp1", ["IOP", "DP1"], ["ENB"])
+    high.add(None, "xgpp", ["SP1", "SP2"], ["VSS"])
+    high.group("xmp1", [(["DP1", "SP1"], ["INP"]),
+                        (["SP2", "DP2", "SP2"], ["INN"] * 2),
+                        (["SP1", "DP1", "SP1"], ["INP"] * 2),
+                        (["SP2", "DP2", "SP2"], ["INN"] * 2),
+                        (["SP1", "DP1"], ["INP"])], "VDD", DEVICE_GAP)
+    drain_p2 = high.add(None, "xdp2", ["DP2", "ION"], ["ENB"])
+    high.add(None, "xgnp", ["SN1", "SN2"], ["VSS"])
+    high.add(None, "xkp2", ["VDD", "SP2"], ["EN"])
+    high.add(None, "xsp2", ["SP2", "TP2"], ["ENB"], gap=ISLAND_GAP)
+    high.finish()
+
+    # NMOS switches, parkers, inverter, pair and transfer gate; the drain switches sit under the PMOS ones
+    low = Row(sheet, sizes, "n", plan.small_n, +1, plan.n_small, "VSS", SMALL_N_TRACKS, SMALL_N_BARS)
+    low.add(4.0, "xsn1", ["TN1", "SN1"], ["EN"])
+    low.add(None, "xkn1", ["SN1", "VSS"], ["ENB"], gap=ISLAND_GAP)
+    low.add(None, "xinvn", ["VSS", "ENB"], ["EN"])
+    low.add(drain_p1.x, "xdn1", ["IOP", "DN1"], ["EN"])
+    transfer_n = low.add(None, "xgnn", ["SN1", "SN2"], ["VDD"])
+    low.group("xmn1", [(["DN1", "SN1"], ["INP"]),
+                       (["SN2", "DN2", "SN2"], ["INN"] * 2),
+                       (["SN1", "DN1"], ["INP"])], "VSS", DEVICE_GAP)
+    pair_n = low.devices[-4]
+    low.add(drain_p2.x, "xdn2", ["DN2", "ION"], ["EN"])
+    low.add(None, "xgpn", ["SP1", "SP2"], ["VDD"])
+    low.add(None, "xkn2", ["VSS", "SN2"], ["ENB"])
+    low.add(None, "xsn2", ["SN2", "TN2"], ["EN"], gap=ISLAND_GAP)
+    low.finish()
+
+    ys_n["TN1"].append(low.reach_track("TN1", LEFT_COLUMN))
+    ys_n["TN2"].append(low.reach_track("TN2", RIGHT_COLUMN))
+    ys_p["TP1"].append(high.reach_track("TP1", LEFT_COLUMN))
+    ys_p["TP2"].append(high.reach_track("TP2", RIGHT_COLUMN))
+    tail_columns(sheet, plan, ys_n, ys_p)
+
+    # bus stubs straight through both drain switches, the rest over the long NMOS transfer gate
+    stubs = {net: transfer_n.poly_x[0][0] + 0.6 + STUB_PITCH * i for i, net in enumerate(CHANNEL_STUBS)}
+    stubs["IOP"] = drain_p1.strip_x[0]
+    stubs["ION"] = drain_p2.strip_x[1]
+    stubs["INP"] = pair_n.strip_x[0]
+    stubs["INN"] = pair_n.strip_x[0] + 1.2
+    spread(stubs)
+    bus = plan.bus
+    for net in ("IOP", "ION", "SN1", "SN2", "SP1", "SP2"):
+        x = stubs[net]
+        sheet.stub(x, low.reach_track(net, x), high.reach_track(net, x))
+        if net in bus:
+            sheet.square("v3", x, bus[net], VIA)
+    for net in ("INP", "INN", "ENB", "EN"):
+        x = stubs[net]
+        sheet.stub(x, low.reach_bar(net, x), high.reach_bar(net, x))
+    # the enable also runs down over the Metal5 enable lines, where the row picks its own
+    sheet.stub(stubs["EN"], plan.m5["EN0"] - 0.5, low.bar_y("EN"))
+    x = stubs["VDD"]
+    sheet.stub(x, low.reach_bar("VDD", x), high.rail)
+    sheet.stack(x, high.rail, 1, 4)
+    x = stubs["VSS"]
+    sheet.stub(x, bus["VSS_LOW"], high.reach_bar("VSS", x))
+    sheet.square("v3", x, bus["VSS_LOW"], VIA)
+    sheet.square("v3", x, bus["VSS_HIGH"], VIA)
+
+    low.draw_wires()
+    high.draw_wires()
+    return sheet, stubs
+
+
+IDLE_N_TRACKS = {"SN1": 0, "SN2": 1, "VDD": 2, "TN1": 3, "TN2": 4, "ANY": 5, "IDLE": 6, "IDLEB": 7}
+IDLE_P_TRACKS = {"SP1": 0, "SP2": 1, "VSS": 2, "TP1": 3, "TP2": 4, "ANY": 5, "IDLE": 6, "IDLEB": 7}
+IDLE_N_BARS = {"VM": 0, "IDLE": 1, "IDLEB": 2, "ANY": 3, **{f"EN{k}": 0 for k in range(8)}}
+IDLE_P_BARS = {"VM": 0, "IDLEB": 1, "ANY": 2, "VH": 3}
+IDLE_STUBS = ["IDLE", "IDLEB", "ANY", "VDD", "VSS"]
+IDLE_LANE = 40.0
+
+
+def idle(kit, plan, sizes):
+    sizes = sizes["amux_idle"]
+    sheet = Sheet(kit, "amux_idle")
+    frame(sheet, plan, PITCH)
+    ys_n = tail_rows(sheet, plan, sizes, "n")
+    ys_p = tail_rows(sheet, plan, sizes, "p")
+
+    # NMOS followers and tail switches, the wired NOR and the NMOS inverter halves
+    low = Row(sheet, sizes, "n", plan.small_n, +1, plan.n_small, "VSS", IDLE_N_TRACKS, IDLE_N_BARS)
+    low.add(4.0, "xsn1", ["TN1", "SN1"], ["IDLE"])
+    low.group("xmn1", [(["VDD", "SN1"], ["VM"]),
+                       (["SN2", "VDD", "SN2"], ["VM"] * 2),
+                       (["SN1", "VDD"], ["VM"])], "VSS", DEVICE_GAP)
+    pair_n = low.devices[-4]
+    low.add(None, "xsn2", ["SN2", "TN2"], ["IDLE"])
+    low.add(None, "xi2n", ["IDLE", "VSS"], ["IDLEB"])
+    low.add(None, "xi1n", ["VSS", "IDLEB"], ["ANY"])
+    pull_downs = [low.add(None, f"xpd{k}", ["ANY", "VSS"], [f"EN{k}"]) for k in range(8)]
+    low.finish()
+
+    # PMOS followers and tail switches, the inverter halves and the pull-up
+    high = Row(sheet, sizes, "p", plan.small_p, -1, plan.p_small, "VDD", IDLE_P_TRACKS, IDLE_P_BARS)
+    high.add(4.0, "xsp1", ["TP1", "SP1"], ["IDLEB"])
+    high.group("xmp1", [(["VSS", "SP1"], ["VM"]),
+                        (["SP2", "VSS", "SP2"], ["VM"] * 2),
+                        (["SP1", "VSS", "SP1"], ["VM"] * 2),
+                        (["SP2", "VSS", "SP2"], ["VM"] * 2),
+                        (["SP1", "VSS"], ["VM"])], "VDD", DEVICE_GAP)
+    high.add(None, "xsp2", ["SP2", "TP2"], ["IDLEB"])
+    high.add(None, "xi1p", ["IDLEB", "VDD"], ["ANY"])
+    high.add(None, "xi2p", ["VDD", "IDLE"], ["IDLEB"])
+    pull_up = high.add(None, "xpu", ["ANY", "VDD"], ["VH"])
+    high.finish()
+
+    ys_n["TN1"].append(low.reach_track("TN1", LEFT_COLUMN))
+    ys_n["TN2"].append(low.reach_track("TN2", RIGHT_COLUMN))
+    ys_p["TP1"].append(high.reach_track("TP1", LEFT_COLUMN))
+    ys_p["TP2"].append(high.reach_track("TP2", RIGHT_COLUMN))
+    tail_columns(sheet, plan, ys_n, ys_p)
+
+    # follower gates, up to VM over the NMOS tails
+    x = pair_n.strip_x[0]
+    sheet.stub(x, plan.m5["VM"], high.reach_bar("VM", x))
+    low.reach_bar("VM", x)
+    sheet.square("v4", x, plan.m5["VM"], VIA)
+
+    # each pull-down gate down to its own enable line
+    for k, device in enumerate(pull_downs):
+        x = sum(device.poly_x[0]) / 2
+        sheet.stub(x, plan.m5[f"EN{k}"], low.reach_bar(f"EN{k}", x))
+        sheet.square("v4", x, plan.m5[f"EN{k}"], VIA)
+
+    # pull-up gate up to VH
+    x = sum(pull_up.poly_x[0]) / 2
+    sheet.stub(x, high.reach_bar("VH", x), plan.m5["VH"])
+    sheet.square("v4", x, plan.m5["VH"], VIA)
+
+    # the NOR output, the inverters and the supplies of the follower drains, in a lane past the devices
+    stubs = {net: IDLE_LANE + STUB_PITCH * i for i, net in enumerate(IDLE_STUBS)}
+    stubs["VM"] = pair_n.strip_x[0]
+    spread(stubs)
+    spread({k: sum(device.poly_x[0]) / 2 for k, device in enumerate(pull_downs)})
+    for net in ("IDLE", "IDLEB", "ANY"):
+        x = stubs[net]
+        ys = [low.reach_track(net, x), high.reach_track(net, x)]
+        ys += [row.reach_bar(net, x) for row in (low, high) if net in row.bar_x]
+        sheet.stub(x, min(ys), max(ys))
+    x = stubs["VDD"]
+    sheet.stub(x, low.reach_track("VDD", x), high.rail)
+    sheet.stack(x, high.rail, 1, 4)
+
+    # the delay capacitor over the PMOS tails, its plate on VSS
+    cap = kit.cell("cmim", w=sizes["xcany"][0], l=sizes["xcany"][1])
+    cap_x, cap_y = stubs["VSS"] + 1.0, plan.rails_p[1] + 2.0
+    sheet.place(cap, cap_x, cap_y)
+    x = stubs["VSS"]
+    plate = cap_y + sizes["xcany"][1] / 2
+    sheet.stub(x, plan.bus["VSS_LOW"], plate)
+    sheet.square("v3", x, plan.bus["VSS_LOW"], VIA)
+    sheet.square("v3", x, plan.bus["VSS_HIGH"], VIA)
+    high.reach_track("VSS", x)
+    sheet.box("m5", x - 0.3, plate - 0.3, cap_x, plate + 0.3)
+    sheet.square("v4", x, plate, VIA)
+    # top plate out on TopMetal1 to a Metal5 landing over the ANY stub
+    x = stubs["ANY"]
+    sheet.stub(x, high.track_y("ANY"), plate)
+    sheet.square("v4", x, plate, VIA)
+    sheet.square("m5", x, plate, TOP_VIA + 2 * TOP_VIA_M5)
+    sheet.square("tv1", x, plate, TOP_VIA)
+    sheet.box("tm1", x - TOP_VIA / 2 - TOP_VIA_TM1, plate - TOP_METAL / 2, cap_x + 1.0, plate + TOP_METAL / 2)
+
+    low.draw_wires()
+    high.draw_wires()
+    return sheet
+
+
+def bus_lines(sheet, plan, x1, x2):
+    for y in plan.bus.values():
+        sheet.hline(3, x1, x2, y, plan.bus_width)
+
+
+def m5_lines(sheet, plan, x1, x2):
+    for y in plan.m5.values():
+        sheet.hline(5, x1, x2, y, plan.m5_width)
+
+
+def sizes_all():
+    sizes = {}
+    for name in ("amux_channel", "amux_idle"):
+        sizes.update(read_sizes(os.path.join(SPICE, f"{name}.sp")))
+    return sizes
+
+
+END_WIDTH = 11.0
+
+
+def row_end(kit, plan, sizes, name, inner):
+    """Dummies that give the outer channel the same neighbours as an inner one, 1 um from its side."""
+    channel = sizes["amux_channel"]
+    sheet = Sheet(kit, name)
+    frame(sheet, plan, END_WIDTH)
+    rows = [("n", edge, +1, "xtn1", plan.n_tail, "VSS") for edge in plan.n_tail_edges]
+    rows += [("n", plan.small_n, +1, "xmn1", plan.n_small, "VSS"), ("p", plan.small_p, -1, "xmp1", plan.p_small, "VDD")]
+    rows += [("p", edge, +1, "xtp1", plan.p_tail, "VDD") for edge in plan.p_tail_edges]
+    for kind, edge, up, device, depth, rail_net in rows:
+        x = 1.0 if inner == "left" else END_WIDTH - 1.0 - active_width(channel[device][1], 1)
+        row = Row(sheet, channel, kind, edge, up, depth, rail_net, {}, {})
+        row.add(x, device, [rail_net] * 2, [rail_net], dummy=True)
+        row.finish()
+    return sheet
+
+
+def array(kit, plan, sizes):
+    cell, stubs = channel(kit, plan, sizes)
+    spare = idle(kit, plan, sizes)
+    left = row_end(kit, plan, sizes, "amux_array_left", "right")
+    right = row_end(kit, plan, sizes, "amux_array_right", "left")
+    top = Sheet(kit, "amux_array")
+    order = ["left", 0, 1, 2, 3, "idle", 4, 5, 6, 7, "right"]
+    x = 0.0
+    places = {}
+    for item in order:
+        child = {"left": left, "right": right, "idle": spare}.get(item, cell)
+        top.place(child.cell, x, 0)
+        places[item] = x
+        x += END_WIDTH if item in ("left", "right") else PITCH
+    length = x
+    bus_lines(top, plan, 0, length)
+    m5_lines(top, plan, 0, length)
+
+    middle = (plan.small_n + plan.small_p) / 2
+    for k in range(8):
+        x0 = places[k]
+        top.square("v4", x0 + stubs["EN"], plan.m5[f"EN{k}"], VIA)
+        top.label(4, f"INP{k}", x0 + stubs["INP"], middle)
+        top.label(4, f"INN{k}", x0 + stubs["INN"], middle)
+        top.label(5, f"EN{k}", x0 + stubs["EN"], plan.m5[f"EN{k}"])
+    for net in ("IOP", "ION"):
+        top.label(3, net, length / 2, plan.bus[net])
+    for net in ("VM", "VL", "VH"):
+        top.label(5, net, length / 2, plan.m5[net])
+    top.label(1, "VSS", places[0] + 0.2, plan.rails_n[0] + 0.3)
+    top.label(1, "VDD", places[0] + 0.2, plan.rails_p[0] + 0.3)
+    return top, length
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: amux_array.py OUTPUT.gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    kit = Kit(layout)
+    sizes = sizes_all()
+    plan = Plan(sizes)
+    top, length = array(kit, plan, sizes)
+    broken = kit.broken()
+    if broken:
+        sys.stderr.write("a PCell reported an error:\n" + broken[0])
+        sys.exit(1)
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    layout.write(sys.argv[1])
+    print(f"amux_array: {length:.2f} x {plan.top:.2f} um, 8 channels and the idle set at {PITCH:g} um, "
+          f"{len(kit.cache)} PCell variants -> {sys.argv[1]}")
+
+
+if __name__ == "__main__":
+    main()

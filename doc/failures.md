@@ -40,9 +40,17 @@ project's own row settling_after_idle.
 The three-point DC sweeps of the mismatch bench showed a 4.7 mV systematic offset with no mismatch at all
 (signoff sim at tt with no samples), and the two halves of the transfer curve differed by 8%. Operating
 points taken one at a time were exactly symmetric. With the default tolerances ngspice accepted the sweep
-points before the TIA loops had converged. The DC benches now run at reltol 1e-6 and vntol 1e-9, and the
-same run then showed a systematic offset of 0.65 mV, which is the curvature of the transfer over the three
-points.
+points before the TIA loops had converged. The DC benches now run at reltol 1e-6 and vntol 1e-9.
+
+An earlier version of this note went on to put a remaining 0.65 mV systematic offset down to the
+curvature of the transfer. That cannot be, because a mirror-symmetric channel with two equal TIAs has an
+odd transfer, and the symmetric three-point fit of an odd transfer has no intercept. The figure does not
+come back either. The mismatch bench with no samples (signoff sim at tt) reads an offset below 1e-7 mV on
+four earlier versions of the project (back to the one that first carried this note) and after the
+repairs of the array, and below 0.001 mV even with the bench's own tolerances removed. Under mismatch the mean offset over the 128 channels of 16 samples at tt is 0.36 mV, inside
+the 0.26 mV standard error of the 16 sample means. Those means spread by 1.0 mV because the two TIAs and
+the bias lines are shared by every channel of a sample. The 0.65 mV came from a run that was not kept,
+and the landed circuit has no systematic offset.
 
 ## Whole-circuit runs stalled at the first enable edge
 
@@ -74,6 +82,35 @@ leaves only its well-to-substrate diode, with no transit time. The CI run reads 
 ## Supply bench too long for CI
 
 The supply bench first ran one frame at dwell 14 (2.65 us) with the synthesized sequencer on about 2,100
-kit transistors, and it had not finished after 19 minutes at tt. It now runs one frame at dwell 2, which
-switches the enables most often and so bounds the mean current of any longer dwell. It takes about
-9 minutes and reads 1.67 mA in the CI run.
+kit transistors, and it had not finished after 19 minutes at tt. It then ran one frame at dwell 2 and
+claimed that this bounds every longer dwell because the enables switch most often there. That claim was
+wrong. A channel draws about 50 uA and is on for 2 of every 4 cycles at dwell 2 but for 14 of every 16 at
+dwell 14, so the short dwell reads low. The bench now runs two whole slots at dwell 14 (mask 8'h03, 640 ns
+from one rise of EN0 to the next), which takes about 10.5 minutes at tt.
+
+## Idle set conducting against its parkers
+
+A DC run of the whole mux at tt read 1,279 uA from VDD with every enable low and 1,652 uA with one
+channel on. The idle set's followers have their drains on the rails and no drain switches, and while
+IDLE was low its parkers pulled the followers' sources to the rails, so every follower conducted against
+its parker for as long as a channel was on. The parkers are gone. With the switches open the followers
+now hold their own sources a threshold below VM (above it on the PMOS side) and carry only leakage.
+benches/idle_supply.sp reads 1,278.5 uA idle and 1,226.5 uA with a channel on at tt (signoff sim), and
+the supply bench reads 1.255 mA over two slots at dwell 14 (signoff sim at tt), down from 1.67 mA.
+
+## Idle set without parkers in source-tied wells
+
+With the parkers removed and the PMOS input pairs still in wells tied to their sources, the first
+channel after an idle period took 407 ns to settle at ss_hot and 831 ns at ff_hot (settling bench,
+signoff sim, schematic). When the idle set turns off, its followers' sources drift to the level that
+leakage sets, and the PMOS sources carry the 45 fF well junction, which leaks at hot. That slow drift
+reaches VM through the followers' gate capacitance, and VM is the TIAs' reference. With the PMOS pairs in
+the VDD well (the architecture change in the design review) the same runs read 92 ns at ss_hot and 86 ns
+at ff_hot.
+
+## VM above mid-rail
+
+The VM divider was 284 um over 300 um of rppd, on the grounds that the upper half sits higher above the
+substrate. The kit's rppd model has a negligible substrate term, so VM sat at 0.514 of VDD, 41 to 49 mV
+above mid-rail, and took that much headroom from the PMOS side at ss_cold. Both halves are now 300 um,
+and benches/bias_block.sp reads VM at 0.500 of VDD at tt (signoff sim).
