@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 TYPICAL_BENCHES := linearity mismatch settling crosstalk stability startup scan overload noise supply sequencer
 
-.PHONY: all rtl gates gds test pytest signoff pending typical crossings clean
+.PHONY: all rtl gates gds rules test pytest signoff pending typical crossings clean
 
 all: rtl gates gds
 
@@ -30,8 +30,12 @@ build/gds/amux_array.gds: layout/amux_array.py spice/amux_channel.sp spice/amux_
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/amux_array.py $@
 
+# the project's own measurement of LU.b and the wide-metal spacing
+rules: build/gds/amux_array.gds
+	$(PYTHON_EXE) layout/check_rules.py $<
+
 # the checks that CI runs
-test: all pytest signoff pending
+test: all rules pytest signoff pending
 
 pytest:
 	python3 -m pytest -q tests
