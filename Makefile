@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 TYPICAL_BENCHES := linearity mismatch settling crosstalk stability startup scan overload noise supply sequencer
 
-.PHONY: all rtl gates gds rules test pytest signoff pending typical crossings clean
+.PHONY: all rtl gates gds rules plots test pytest signoff pending typical crossings clean
 
 all: rtl gates gds
 
@@ -29,6 +29,10 @@ gds: build/gds/amux_array.gds
 build/gds/amux_array.gds: layout/amux_array.py spice/amux_channel.sp spice/amux_idle.sp
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/amux_array.py $@
+
+# the layout picture in doc/, committed, so this is not part of all
+plots: build/gds/amux_array.gds layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py build/gds/amux_array.gds doc/amux_array_layout.png 1200
 
 # the project's own measurement of LU.b and the wide-metal spacing
 rules: build/gds/amux_array.gds

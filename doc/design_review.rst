@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reading and hand calculation, with concrete failing cases
 worked through it. A second reading of the plan and the specification, again without simulation, added
 the cases C1 and C2. Every finding below was taken into the design. The last column names the run or test
-that covers it, and the result where it has been run. Every result is from the schematic. "The CI run"
-is the `signoff run signoff/anode_mux.toml` that the README's table comes from.
+that covers it, and the result where it has been run. The results in this first table come from the
+schematic, in the signoff run of the first whole-circuit landing, and several have moved since (the
+README's table has the current figures).
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +98,8 @@ Level shifter at the crossings
 
 The shortest level-shifter bench (benches/level_flip.sp, 80 ns) and the power-up bench were run on the
 schematic once at ss_cold (VDD 3.0 V, VDDD 1.08 V, -20 C) and once at slow, cold, with VDD at 3.6 V and VDDD
-at 1.08 V, with `make crossings` (benches/blocks.toml). The crossing results of R2 and R8 come from the same
-target.
+at 1.08 V, with `make crossings` (benches/blocks.toml), at the first landing. The crossing results of R2
+and R8 come from the same target. The section on the crossings below has the current figures.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +117,146 @@ target.
      - 1.95
      - 0.025
 
+
+Review of the first landing
+---------------------------
+
+The landed netlists were read and run with `signoff sim` on the schematic, at the locked corners and at
+crossings. Each case below was fixed at its cause or shown not to be a fault. Runs named "signoff sim" are
+single benches at the named corner, and "the CI run" is the clean-clone run of `.ci/run` that the README's
+table comes from, with the extracted array in every whole-circuit bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The idle set's followers have their drains on the rails and no drain switches, and while IDLE is
+       low the parkers pulled their sources to the rails, so every follower conducted against its parker.
+       A DC run at tt read 1,279 uA with every enable low and 1,652 uA with one channel on.
+     - Wastes a fifth of the supply
+     - The parkers are removed. With the switches open the followers hold their sources a threshold from
+       VM and carry only leakage. benches/idle_supply.sp reads 1,278.5 uA idle and 1,226.5 uA busy at tt
+       (signoff sim, schematic). The idle set draws one tail pair more than a channel, because its two
+       halves run from rail to rail where a channel's halves share one path through the bus.
+     - idle_current row of the project's own (40 to 65 uA, one tail pair of two 26 uA tails); supply row;
+       settling and settling_after_idle rows rerun
+   * - L2
+     - Each TIA's loop with a clamp conducting had 39 to 41 degrees (benches/tia_loop.sp), and the
+       stability bench left out both that state and the one with every enable low. With the whole circuit
+       the clamp state read 33.5 degrees at tt (stability bench, signoff sim).
+     - Risks ringing in overload
+     - A conducting clamp is a common-gate stage from FB into IN, so it raises the feedback factor up to
+       about 45 MHz. The clamp gates are now bootstrapped to FB by cap_cmim (0.2 and 0.4 pF), so the clamp
+       path falls off before the crossover. The degeneration is 10.4 and 13 kOhm, Cc is 1.9 pF, and the
+       NMOS clamp's replica has a mirror of its own on VLT, because VHT carried OUT through the large
+       source device and made a resonance near 5.75 MHz. The stability bench now takes the worst of a
+       channel on, every enable low and both clamp states.
+     - stability row (every state); tia_loop overload_margin_deg at the locked corners and the crossings,
+       held by the block row tia_overload_margin
+   * - L3
+     - The supply bench ran at dwell 2 and claimed that this bounds every dwell, but a channel is on for
+       half the time there against seven eighths at dwell 14.
+     - Wrong bound
+     - The bench runs two whole slots at dwell 14 (mask 8'h03), from one rise of EN0 to the next. It reads
+       1.255 mA at tt (signoff sim, schematic).
+     - supply_current row
+   * - L4
+     - VM sat at 0.514 of VDD from a 284/300 um divider, with a substrate reason that the kit's rppd model
+       does not bear out.
+     - Costs PMOS headroom at ss_cold
+     - Both halves are 300 um. benches/bias_block.sp reads VM at 0.500 of VDD at every crossing.
+     - bias_block bench with `make crossings`
+   * - L5
+     - The 0.65 mV systematic offset was put down to curvature, which a symmetric fit of a mirror-symmetric
+       circuit cannot give.
+     - Unknown cause
+     - No systematic offset exists. The mismatch bench with no samples reads below 1e-7 mV on four earlier
+       versions and after the repairs, and the 0.65 mV came from a run that was not kept. Under
+       mismatch the mean of the 128 channel offsets of 16 samples is 0.36 mV, inside the 0.26 mV standard
+       error of the sample means, which the shared TIAs and bias lines spread by 1.0 mV. The design
+       failure note is corrected.
+     - mismatch bench with no samples (signoff sim at tt); offset row
+   * - L6
+     - IDLE must stay low through the 40 ns gap, but its delay was never shown, and the pull-up's comment
+       said 1 uA where 80 ns needs about 2.5 uA.
+     - Timing circuit unverified
+     - The pull-up is now a 6/8 um copy of the PMOS tails on VH (about 0.94 uA), so the delay follows
+       IBIAS and not the process. benches/idle_block.sp reads 152 to 213 ns over the locked corners and
+       the crossings, at least 112 ns more than the gap.
+     - idle_block bench at every crossing (table below)
+   * - L7
+     - A slow VDD ramp could leave a level shifter high under mismatch. The review found no fault in 48
+       runs at a 1 ms ramp.
+     - Not a fault
+     - benches/level_powerup.sp has a 1 ms ramp with VDDD off, under 16 samples with `make crossings`.
+       Y peaks at 0.155 V at worst (ff, bcs, 85 C, 3.0 V, where leakage lifts it) and at 0.022 V or less
+       at every cold crossing.
+     - level_powerup_slow row in benches/blocks.toml, run outside CI
+
+Changes to the architecture
+---------------------------
+
+**PMOS input pairs in the VDD well.** The schematic carried each source-tied well's junction as the kit's
+isolation box, which no layout can match with this signoff, and Magic extracts no well capacitance, so the
+extracted array would have simulated lighter than the silicon. The pairs now sit in the channel's VDD
+well, which removes the junction from the source node at the price of the PMOS body effect. The
+PMOS-side transfer gate is 2.05 um long (was 2.35 um) to bring the gain back to 5 V/V at tt. The same
+benches were run on the schematic before and after, with every other repair in (signoff sim, no wire
+loads in either):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source-tied wells
+     - VDD well
+   * - nonlinearity, % FS (tt, ss_cold, ss_hot, ff_hot)
+     - 0.076, 0.091, 0.054, 0.008
+     - 0.069, 0.078, 0.039, 0.059
+   * - gain, V/V (same corners)
+     - 5.03, 5.97, 4.19, 4.35
+     - 5.03, 5.82, 4.14, 4.20
+   * - settling, ns (same corners)
+     - 69, 91, 87, 78
+     - 68, 90, 85, 78
+   * - settling after idle, ns (same corners)
+     - 81, 107, 407, 831
+     - 74, 98, 92, 86
+   * - gain mismatch at tt, % (16 samples)
+     - 0.131
+     - 0.133
+   * - offset at tt, mV (16 samples)
+     - 1.70
+     - 1.70
+
+With the parkers gone, the source-tied wells made the first channel after an idle period miss the
+settling limit at ss_hot and ff_hot. The idle set's PMOS sources drift after it turns off, their wells
+leak to the substrate when hot, and the drift reaches VM through the followers' gate capacitance. The VDD
+well removes that path.
+
+**Idle set off the bus, without parkers.** A ninth channel with its inputs at VM on the bus was weighed,
+since it would draw exactly what a channel draws. It was not taken, because every gap of a scan would
+then have no DC state with the bus free of channels to judge the TIA loop in, and the bus would carry a
+ninth set of drain switches. The idle set stays off the bus and draws one tail pair more than a channel.
+
+**The array is drawn.** layout/amux_array.py draws the eight channels and the idle set in a row at a
+60 um pitch (562 x 155 um), with dummy cells at both ends. The tails are interleaved ABBA and BAAB over
+their rows, so each pair is common-centroid, and the input pairs are A BB A (NMOS) and A BB AA BB A
+(PMOS), with shorted dummies at the ends of every row. IOP and ION run the length of the row on Metal3
+between two VSS lines. The array's schematic has lost its estimated wire loads, which the extraction now
+carries. The extracted bus is 152 fF on IOP and 155 fF on ION (75 and 77 fF to VSS, 60 fF between the two
+lines), against the 100 fF that the schematic assumed, so the schematic was light.
+
+Crossings
+---------
+
+Each block bench of benches/blocks.toml ran once on the schematic with `make crossings`, outside CI. The
+crossings are slow and cold at 3.6 V (ss_cold_hv), fast and hot at 3.0 V with bcs passives
+(ff_bcs_hot_lv), skewed devices when cold (sf_cold), and rppd against transistors (ss_bcs_cold,
+ff_wcs_cold). ss_cold is the locked corner, for reference.

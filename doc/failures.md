@@ -114,3 +114,33 @@ The VM divider was 284 um over 300 um of rppd, on the grounds that the upper hal
 substrate. The kit's rppd model has a negligible substrate term, so VM sat at 0.514 of VDD, 41 to 49 mV
 above mid-rail, and took that much headroom from the PMOS side at ss_cold. Both halves are now 300 um,
 and benches/bias_block.sp reads VM at 0.500 of VDD at tt (signoff sim).
+
+## Clamp loop below 60 degrees
+
+benches/tia_loop.sp read 39 to 41 degrees of phase margin with 50 uA of overload on the bus, so that one
+clamp conducts (signoff sim at tt and ss_cold), and the whole-circuit stability bench read 33.5 degrees
+in that state at tt. A conducting clamp is a common-gate stage from FB into IN. Its drain is
+high-impedance, so it adds its 114 uS to the feedback factor and nothing to the load of IN, which raises
+the loop gain about fivefold up to 45 MHz and takes 50 degrees at the crossover. The NMOS clamp's replica
+also took its current from VHT, which carries OUT through the large source device, and that made a second
+loop near 5.75 MHz. Three changes that failed first, each on tia_loop and tia_step over the block
+corners: a 1 pF cap from each clamp gate to IN (45 to 51 degrees, with settling up to 342 ns), a PMOS
+follower on IN driving the clamp gates (33 to 40 degrees), and more degeneration alone (54 degrees at
+20.8 kOhm with the low clamp's output at 0.09 V, at the rail). The fix bootstraps each clamp gate to FB
+with cap_cmim (0.2 and 0.4 pF), so the clamp path falls off before the crossover, with 10.4 and 13 kOhm
+of degeneration, Cc raised to 1.9 pF and a mirror of its own for the NMOS replica. tia_loop then reads
+60.7 to 80.3 degrees at the locked corners and the first crossings, and the whole-circuit stability bench
+65.4 degrees worst, at ss_cold, with the extracted array.
+
+## First point of a sweep on the extracted array
+
+With the extracted array, benches/array_linearity.sp read 0.19% FS at tt where the schematic read
+0.069%, and the whole-circuit linearity bench the same (signoff sim). The error sat on the first point of
+each sweep alone, whichever end the sweep started from, where VH came out 4 mV high and the bus 0.6 uA
+off. That point is the only one found from scratch, through gmin stepping, and the other points start from
+their neighbours. With gmin lowered to 1e-15 S in the DC benches the first point agrees with the others,
+and both benches read 0.069% FS at tt.
+
+A related fault of the bench itself showed up on the way. The array and channel benches first held the
+bus at the bias block's own VM, which the bus's common-mode current moved by up to 150 mV with the input.
+They now hold the bus and VM with a source of their own.
