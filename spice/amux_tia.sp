@@ -17,8 +17,11 @@ xdrv OUT x1 VSS VSS sg13_hv_nmos w=220u l=0.5u           ; gm near 5.5 mS, short
 * Rz is well above the value that cancels the output pole. The zero then lands below that pole and
 * adds the phase lead that the Rf/Cbus feedback pole takes away. Cc is large and gm1 high to keep
 * Rz low, so the pole at x1 stays far out when a clamp conducts.
-xrz x1 zc VSS rppd w=2u l=38u b=0                        ; 5 kOhm
-xcc zc OUT cap_cmim w=35.5u l=35.5u                      ; 1.9 pF, lowers the crossover that a conducting clamp raises
+* Hot, at 3.0 V and with bcs passives, the output pole falls while the zero rises with Rz Cc, and
+* the clamp margin dropped to 57 degrees. We lower the zero mostly through Cc, because the loop gain
+* above the zero scales with Rz and the light array bus at cold then crosses too high.
+xrz x1 zc VSS rppd w=2u l=39.5u b=0                      ; 5.2 kOhm
+xcc zc OUT cap_cmim w=37u l=37u                          ; 2.05 pF, more would slow overload recovery at ss_hot
 
 * bus padding
 * The array's own bus is lighter than the 0.5 pF the loop was compensated for, and the margin fell
