@@ -144,3 +144,12 @@ and both benches read 0.069% FS at tt.
 A related fault of the bench itself showed up on the way. The array and channel benches first held the
 bus at the bias block's own VM, which the bus's common-mode current moved by up to 150 mV with the input.
 They now hold the bus and VM with a source of their own.
+
+## Start-up run near its time limit on the extracted array
+
+With the extracted array in place, the start-up bench took 12 to 16 minutes a corner in a loaded CI run,
+against the 20 minutes that signoff allows it (97 s on the schematic). The sequencer's d_cosim clock had
+held the step at 1 ns over the whole 25 us, although the sequencer sits in reset and its outputs never
+move. The bench now drives the enable buffers from 0 V, which is what the sequencer gives in reset, and
+lets the step grow to 5 ns. It reads 7.45 us at tt in about 3 minutes under the same load (signoff sim),
+where the 1 ns run read 7.45 us too.
