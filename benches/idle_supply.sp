@@ -23,20 +23,21 @@ ven5 en5 0 0
 ven6 en6 0 0
 ven7 en7 0 0
 
-.save v(vdd) i(vdd) i(vddd) v(xfix.xdut.enh3) v(xfix.xdut.xarray.xidle.idle)
+.save v(vdd) i(vdd) i(vddd) v(xfix.xdut.enh3)
 .control
 tran 1n 4u 0 5n
 
-* A failed measure keeps its old value, so each is preset out of range.
-let idle_level = -1
-let busy_level = 1
-meas tran idle_level find v(xfix.xdut.xarray.xidle.idle) at=1.9u
-meas tran busy_level find v(xfix.xdut.xarray.xidle.idle) at=3.9u
 meas tran analog_idle avg i(vdd) from=1.5u to=2u
 meas tran core_idle avg i(vddd) from=1.5u to=2u
 meas tran analog_busy avg i(vdd) from=3.5u to=4u
 meas tran core_busy avg i(vddd) from=3.5u to=4u
-if idle_level > 0.9*v(vdd)[0] and busy_level < 0.1*v(vdd)[0]
+* A failed measure keeps its old value, so each is preset out of range. IDLE lies inside the drawn
+* array, so the state is judged from EN3, and the idle_current row bounds the current itself.
+let idle_level = 1
+let busy_level = -1
+meas tran idle_level find v(xfix.xdut.enh3) at=1.9u
+meas tran busy_level find v(xfix.xdut.enh3) at=3.9u
+if idle_level < 0.1*v(vdd)[0] and busy_level > 0.9*v(vdd)[0]
   let idle_ua = -1e6*(analog_idle + core_idle)
   let busy_ua = -1e6*(analog_busy + core_busy)
   let idle_extra_ua = idle_ua - busy_ua

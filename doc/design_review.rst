@@ -151,14 +151,14 @@ table comes from, with the extracted array in every whole-circuit bench.
        stability bench left out both that state and the one with every enable low. With the whole circuit
        the clamp state read 33.5 degrees at tt (stability bench, signoff sim).
      - Risks ringing in overload
-     - A conducting clamp is a common-gate stage from FB into IN, so it raises the feedback factor up to
-       about 45 MHz. The clamp gates are now bootstrapped to FB by cap_cmim (0.2 and 0.4 pF), so the clamp
-       path falls off before the crossover. The degeneration is 10.4 and 13 kOhm, Cc is 1.9 pF, and the
-       NMOS clamp's replica has a mirror of its own on VLT, because VHT carried OUT through the large
-       source device and made a resonance near 5.75 MHz. The stability bench now takes the worst of a
-       channel on, every enable low and both clamp states.
-     - stability row (every state); tia_loop overload_margin_deg at the locked corners and the crossings,
-       held by the block row tia_overload_margin
+     - Not fixed. A conducting clamp is a common-gate stage from FB into IN, so it raises the feedback
+       factor up to about 45 MHz. Four changes were tried (design failure "Clamp loop below 60
+       degrees"). Bootstrapping the clamp gates to FB reached 60.2 degrees at every block corner but left
+       a 1% tail of 170 ns in every output step, and settling rose to 284 ns at ss_cold. The amplifier is
+       back to its first design. The stability bench now takes the worst of a channel on, every enable
+       low and both clamp states, and the stability row stands in signoff/pending with its figure.
+     - stability row (every state), pending; tia_loop overload_margin_deg, held by the block row
+       tia_overload_margin, unmet
    * - L3
      - The supply bench ran at dwell 2 and claimed that this bounds every dwell, but a channel is on for
        half the time there against seven eighths at dwell 14.

@@ -16,12 +16,9 @@ xdrv OUT x1 VSS VSS sg13_hv_nmos w=220u l=0.5u           ; gm near 5.5 mS, short
 * Miller compensation
 * Rz is well above the value that cancels the output pole. The zero then lands below that pole and
 * adds the phase lead that the Rf/Cbus feedback pole takes away. Cc is large and gm1 high to keep
-* Rz low, so the pole at x1 stays far out when a clamp conducts.
-* Hot, at 3.0 V and with bcs passives, the output pole falls while the zero rises with Rz Cc, and
-* the clamp margin dropped to 57 degrees. We lower the zero mostly through Cc, because the loop gain
-* above the zero scales with Rz and the light array bus at cold then crosses too high.
-xrz x1 zc VSS rppd w=2u l=39.5u b=0                      ; 5.2 kOhm
-xcc zc OUT cap_cmim w=37u l=37u                          ; 2.05 pF, more would slow overload recovery at ss_hot
+* Rz low, so the pole at x1 stays far out when a clamp conducts and the loop crosses at 40 to 50 MHz.
+xrz x1 zc VSS rppd w=2u l=38u b=0                        ; 5 kOhm
+xcc zc OUT cap_cmim w=28u l=28u                          ; 1.2 pF, with Rz sets the loop crossover
 
 * bus padding
 * The array's own bus is lighter than the 0.5 pF the loop was compensated for, and the margin fell
@@ -35,29 +32,19 @@ xcf FB IN cap_cmim w=16.3u l=16.3u                       ; 0.4 pF
 * low clamp
 * The gate bias is a replica of the clamp device sitting on 0.5 V of rppd, so the clamp opens when
 * OUT falls to about 0.5 V above VSS whatever the process and temperature.
-* A conducting clamp is a common-gate stage from OUT into the bus capacitance. It raises the
-* feedback factor well above one at low frequency and adds an integrator to the loop up to the
-* crossover. The source resistor limits its transconductance, and a capacitor from the gate to FB
-* makes the gate follow the source above a few MHz, so the clamp path falls by about three before
-* the crossover.
-* The replica current comes from its own mirror on VLT. VHT carries OUT through the drain-gate
-* capacitance of xsrc, and the 100 kOhm replica node turned that into a second loop around the
-* clamp with a resonance near 5 MHz.
-xsinkn vpn VLT VSS VSS sg13_hv_nmos w=2.3u l=2u          ; about half the VLT reference, its drain near VDD adds the rest of 5 uA
-xmirn vpn vpn VDD VDD sg13_hv_pmos w=5u l=2u             ; diode of the local 5 uA mirror
-xbiasn gn vpn VDD VDD sg13_hv_pmos w=5u l=2u             ; 5 uA into the replica
+* A bare clamp would close the loop with a feedback factor near one, and the amplifier oscillates
+* in overload. The source resistor limits the clamp's transconductance to keep it stable.
+xbiasn gn VHT VDD VDD sg13_hv_pmos w=5u l=2u             ; half the VHT reference, 5 uA
 xrepn gn gn sn VSS sg13_hv_nmos w=20u l=1u               ; weak inversion at 5 uA
 xresn sn VSS VSS rppd w=0.5u l=190u b=0                  ; 98 kOhm, 0.5 V at 5 uA
 xclampn IN gn srcn VSS sg13_hv_nmos w=40u l=1u           ; 2x the replica
-xdegn srcn FB VSS rppd w=1u l=40u b=0                    ; 10.4 kOhm, the most that keeps the NMOS driver saturated at 50 uA
-xbootn gn FB cap_cmim w=11.5u l=11.5u                    ; 0.2 pF, about twice the gate's own capacitance
+xdegn srcn FB VSS rppd w=1u l=20u b=0                    ; 5.2 kOhm, overload phase margin near 35 deg
 
 * high clamp
 xbiasp gp VLT VSS VSS sg13_hv_nmos w=2.5u l=2u           ; half the VLT reference, 5 uA
 xrepp gp gp sp VDD sg13_hv_pmos w=60u l=1u               ; weak inversion at 5 uA
 xresp VDD sp VSS rppd w=0.5u l=190u b=0                  ; 98 kOhm, 0.5 V at 5 uA
 xclampp IN gp srcp VDD sg13_hv_pmos w=120u l=1u          ; 2x the replica
-xdegp srcp FB VSS rppd w=1u l=50u b=0                    ; 13 kOhm, more than xdegn for the same margin, xsrc nears triode at 3.0 V
-xbootp gp FB cap_cmim w=16.3u l=16.3u                    ; 0.4 pF, scaled to the larger gate of xclampp
+xdegp srcp FB VSS rppd w=1u l=20u b=0                    ; 5.2 kOhm, as xdegn
 
 .ends amux_tia

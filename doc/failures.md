@@ -117,20 +117,30 @@ and benches/bias_block.sp reads VM at 0.500 of VDD at tt (signoff sim).
 
 ## Clamp loop below 60 degrees
 
-benches/tia_loop.sp read 39 to 41 degrees of phase margin with 50 uA of overload on the bus, so that one
-clamp conducts (signoff sim at tt and ss_cold), and the whole-circuit stability bench read 33.5 degrees
-in that state at tt. A conducting clamp is a common-gate stage from FB into IN. Its drain is
-high-impedance, so it adds its 114 uS to the feedback factor and nothing to the load of IN, which raises
-the loop gain about fivefold up to 45 MHz and takes 50 degrees at the crossover. The NMOS clamp's replica
-also took its current from VHT, which carries OUT through the large source device, and that made a second
-loop near 5.75 MHz. Three changes that failed first, each on tia_loop and tia_step over the block
-corners: a 1 pF cap from each clamp gate to IN (45 to 51 degrees, with settling up to 342 ns), a PMOS
-follower on IN driving the clamp gates (33 to 40 degrees), and more degeneration alone (54 degrees at
-20.8 kOhm with the low clamp's output at 0.09 V, at the rail). The fix bootstraps each clamp gate to FB
-with cap_cmim (0.2 and 0.4 pF), so the clamp path falls off before the crossover, with 10.4 and 13 kOhm
-of degeneration, Cc raised to 1.9 pF and a mirror of its own for the NMOS replica. tia_loop then reads
-60.7 to 80.3 degrees at the locked corners and the first crossings, and the whole-circuit stability bench
-65.4 degrees worst, at ss_cold, with the extracted array.
+benches/tia_loop.sp reads 39 to 41 degrees of phase margin with 50 uA of overload on the bus, so that one
+clamp conducts (signoff sim at tt and ss_cold), and the whole-circuit stability bench reads 33.5 degrees in
+that state at tt. A conducting clamp is a common-gate stage from FB into IN. Its drain is high-impedance,
+so it adds its 114 uS to the feedback factor and nothing to the load of IN, which raises the loop gain
+about fivefold up to 45 MHz and takes 50 degrees at the crossover. The NMOS clamp's replica also takes its
+current from VHT, which carries OUT through the large source device, and that makes a second loop near
+5.75 MHz. Four changes were tried, each on tia_loop and tia_step over the block corners:
+
+1. A 1 pF cap from each clamp gate to IN gave 45 to 51 degrees, with settling up to 342 ns.
+2. A PMOS follower on IN driving the clamp gates gave 33 to 40 degrees.
+3. More degeneration alone gave 54 degrees at 20.8 kOhm, with the low clamp's output at 0.09 V, at the
+   rail, and an earlier onset with 15.6 kOhm gave 57 to 66 degrees with 19.5 mV of clamp error at ss_hot.
+4. Each clamp gate bootstrapped to FB by cap_cmim (0.2 and 0.4 pF), with 10.4 and 13 kOhm of
+   degeneration, Cc of 2.05 pF and a mirror of its own for the NMOS replica, gave 60.2 to 83.7 degrees at
+   every block corner and 61.9 degrees worst in the whole-circuit stability bench. It broke settling. The
+   bootstrapped gates follow every output step and relax through their 100 kOhm replica nodes, and their
+   gate-drain capacitance hands that charge to IN, which leaves a tail of about 1% with a time constant
+   near 170 ns. The settling bench read 245 ns at ss_cold on the schematic (signoff sim) and 284 ns with
+   the extracted array in a full signoff run, against 90 ns before.
+
+The amplifier is back to its first design, and the clamp state stays open in signoff/pending with its
+best figure. A clamp that keeps its loop without a slow node on its gate (a clamp on the first stage's
+output, or a higher output-stage current so that the clamp's share of the loop gain falls) is what is
+left to try.
 
 ## First point of a sweep on the extracted array
 
