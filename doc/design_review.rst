@@ -260,3 +260,98 @@ Each block bench of benches/blocks.toml ran once on the schematic with `make cro
 crossings are slow and cold at 3.6 V (ss_cold_hv), fast and hot at 3.0 V with bcs passives
 (ff_bcs_hot_lv), skewed devices when cold (sf_cold), and rppd against transistors (ss_bcs_cold,
 ff_wcs_cold). ss_cold is the locked corner, for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_cold_hv
+     - ff_bcs_hot_lv
+     - sf_cold
+     - ss_bcs_cold
+     - ff_wcs_cold
+   * - VM / VDD
+     - 0.500
+     - 0.500
+     - 0.500
+     - 0.500
+     - 0.500
+     - 0.500
+   * - NMOS / PMOS tail, uA
+     - 26.0 / 25.8
+     - 26.4 / 26.2
+     - 26.1 / 25.9
+     - 26.1 / 25.9
+     - 26.0 / 25.8
+     - 26.2 / 26.0
+   * - channel Gm into a held bus, uS
+     - 134
+     - 144
+     - 105
+     - 141
+     - 134
+     - 151
+   * - channel nonlinearity, % FS
+     - 0.078
+     - 0.086
+     - 0.052
+     - 0.089
+     - 0.078
+     - 0.104
+   * - IDLE delay after the last enable, ns
+     - 180
+     - 213
+     - 157
+     - 185
+     - 152
+     - 177
+   * - level shifter rise / fall delay, ns
+     - 0.70 / 2.22
+     - 0.75 / 1.95
+     - 0.41 / 1.99
+     - 0.56 / 1.87
+     - 0.65 / 2.06
+     - 0.40 / 1.62
+   * - level shifter power-up peak, 5 us ramp / 1 ms ramp (worst of 16 samples), V
+     - 0.025 / 0.018
+     - 0.025 / 0.019
+     - 0.018 / 0.155
+     - 0.022 / 0.016
+     - 0.030 / 0.022
+     - 0.018 / 0.012
+   * - TIA phase margin, normal / clamp conducting, deg
+     - 90.1 / 41.3
+     - 90.4 / 43.6
+     - 73.0 / 30.8
+     - 90.9 / 40.7
+     - 78.4 / 34.1
+     - 91.5 / 40.5
+   * - TIA step settling / overload recovery, ns
+     - 134 / 159
+     - 134 / 169
+     - 132 / 128
+     - 133 / 157
+     - 122 / 121
+     - 133 / 157
+   * - TIA current, uA
+     - 527
+     - 528
+     - 528
+     - 527
+     - 527
+     - 527
+   * - whole-mux nonlinearity, % FS, and gain, V/V
+     - 0.078, 5.82
+     - 0.086, 6.28
+     - 0.052, 3.81
+     - 0.089, 6.15
+     - 0.078, 4.77
+     - 0.104, 6.59
+
+Every block works at every crossing, and every row of benches/blocks.toml is met there except
+tia_overload_margin, which misses at every corner and crossing (30.8 degrees worst, at ff_bcs_hot_lv) and
+stands with the clamp state of the stability row in signoff/pending. The widest gain, 6.59 V/V at
+ff_wcs_cold, gives a 2.64 V differential output span, which the outputs still cover linearly (0.104% FS).
+The level shifter's slow-ramp peak rises to 0.155 V only where leakage is highest (fast, hot), still
+below the 0.3 V row.

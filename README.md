@@ -63,8 +63,11 @@ The gain follows the transfer gates and Rf over process and temperature, and `ma
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the
 benches at every corner, draws the mismatch samples, applies the planted faults and holds each figure to
-the limits of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The limits
-are a locked copy in signoff/anode_mux.limits.toml, included by signoff/anode_mux.toml.
+the limits of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Two
+configurations are run. signoff/amux_array.toml judges the drawn array (DRC, LVS, extraction, the
+array_nonlinearity row and the planted layout fault), and signoff/anode_mux.toml judges the whole mux,
+with the extracted array in every whole-circuit bench. Their limits are locked copies in
+signoff/amux_array.limits.toml and signoff/anode_mux.limits.toml.
 
 ## Getting started
 
@@ -75,8 +78,11 @@ make typical   # the whole mux at the typical corner, bench by bench, with its f
 .ci/run        # installs what the checks use, then runs make test: build, pytest, signoff run, pending list
 ```
 
-`make crossings` runs the level-shifter, TIA and linearity benches once at the crossings outside the
-locked corners (slow and cold at 3.6 V, rppd against transistors).
+`make crossings` runs every block bench of benches/blocks.toml (bias, channel, idle set, level shifter,
+TIA, linearity) once on the schematic at the crossings outside the locked corners: slow and cold at 3.6 V,
+fast and hot at 3.0 V with bcs passives, skewed devices when cold, and rppd against transistors. Its
+results are in doc/design_review.rst. `make gds` draws the array, `make rules` measures LU.b and the
+wide-metal spacing on it with layout/check_rules.py, and `make plots` redraws doc/amux_array_layout.png.
 
 Run times on this machine (8 cores): the whole CI took 11 min 11 s. The start-up bench, the longest
 analog run, took 97 s at tt, 97 s at ss_cold, 96 s at ss_hot and 104 s at ff_hot, each alone with
@@ -88,9 +94,9 @@ sequencer on transistors and takes about 9 minutes at tt.
 | Block | File | Contents |
 |---|---|---|
 | amux_bias | spice/amux_bias.sp | wide-swing cascoded mirrors from IBIAS for VL and VH, VLT and VHT for the TIAs, VM from an rppd divider |
-| amux_channel | spice/amux_channel.sp | complementary input pairs, four tails, two transfer gates, tail and drain enable switches, parking switches, ENB inverter |
-| amux_idle | spice/amux_idle.sp | a spare tail set that conducts while no channel is enabled |
-| amux_array | spice/amux_array.sp | eight channels and the idle set on IOP/ION, with estimated wire loads |
+| amux_channel | spice/amux_channel.sp | complementary input pairs (PMOS in the VDD well), four tails, two transfer gates, tail and drain enable switches, parking switches, ENB inverter |
+| amux_idle | spice/amux_idle.sp | a spare tail set, off the bus, that conducts about 180 ns after the last enable falls |
+| amux_array | spice/amux_array.sp, layout/amux_array.py | eight channels and the idle set on IOP/ION, drawn at a 60 um pitch (562 x 155 um) |
 | amux_tia | spice/amux_tia.sp | two-stage Miller op-amp with Rf 40 kOhm, Cf 0.4 pF, nulling resistor and output clamps |
 | amux_level | spice/amux_level.sp | 1.2 V to 3.3 V level shifter that wakes with its output low |
 | anode_mux | spice/anode_mux.sp | top level |
@@ -112,10 +118,22 @@ sample out. Every channel is preceded by two cycles with all enables low. sample
 second-to-last cycle of each dwell, and the ADC holds on its falling edge, dwell - 1 cycles after the enable
 rises. Dwell 14 is the shortest that gives the 250 ns the settling row asks for (260 ns at 50 MHz).
 
+## Layout
+
+layout/amux_array.py draws the array with the kit's PCells and writes build/gds/amux_array.gds (never
+committed). The channels and the idle set sit in a row with dummy cells at both ends. Each pair of tails
+is interleaved ABBA and BAAB over its rows, the input pairs are A BB A (NMOS) and A BB AA BB A (PMOS), and
+every row ends in shorted dummies. IOP and ION run the length of the row on Metal3 between two VSS lines,
+and VL, VH, VM and the eight enables run on Metal5. The script reads the device sizes from the channel and
+idle netlists, so a change there reaches the layout and LVS.
+
+![amux_array layout](doc/amux_array_layout.png)
+
+The picture was drawn by `make plots` from the GDS that `make gds` writes.
+
 ## What is not built yet
 
-The Python model, the stock OpenROAD flow for the sequencer, the array layout with its DRC, LVS and
-extracted benches, the project's own rule scripts and the datasheet are still to come, together with the
-planted faults that belong to them. signoff/pending lists each of them, and every unmet row, with its
-reason. doc/design_review.rst holds the review findings and the cases that cover them, and
-doc/failures.md the design failures met so far.
+The Python model with its long scan, the stock OpenROAD flow for the sequencer and the datasheet are still
+to come, together with the planted fault that moves a figure of the model. signoff/pending lists each of
+them, and every unmet row, with its reason. doc/design_review.rst holds the review findings and the cases
+that cover them, and doc/failures.md the design failures met so far.
