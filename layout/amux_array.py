@@ -325,6 +325,17 @@ class Row:
             self.sheet.hline(1, min(xs) - M1_ENDCAP, max(xs) + M1_ENDCAP, self.bar_y(net), BAR)
 
 
+def tail_stack(rail, rows, depth):
+    """Gate edges and tap rails of a stack of tail rows that starts at a rail."""
+    edges, rails = [], [rail]
+    for _ in range(rows):
+        edge = rail + TAP + TAP_GAP + depth
+        edges.append(edge)
+        rail = edge + BAR_PITCH
+        rails.append(rail)
+    return edges, rails
+
+
 class Plan:
     """The vertical plan that every cell of the row shares, so that rails, wells and bus line up."""
 
@@ -335,14 +346,8 @@ class Plan:
                  if not name.startswith("xt")]
         self.n_small = max(size[0] for size in small if size[3] == "sg13_hv_nmos")
         self.p_small = max(size[0] for size in small if size[3] == "sg13_hv_pmos")
-        rail = 0.0
-        self.rails_n = [rail]
-        self.n_tail_edges = []
-        for _ in NMOS_TAIL_ROWS:
-            edge = rail + TAP + TAP_GAP + self.n_tail
-            self.n_tail_edges.append(edge)
-            rail = edge + BAR_PITCH
-            self.rails_n.append(rail)
+        self.n_tail_edges, self.rails_n = tail_stack(0.0, len(NMOS_TAIL_ROWS), self.n_tail)
+        rail = self.rails_n[-1]
         self.small_n = rail + TAP + TAP_GAP + self.n_small
         # the small rows' bars and the via pads on them stay clear of the bus Metal3
         hanging = BAR_CLEAR + BAR / 2 + BAR_PITCH * (SMALL_BAR_LEVELS - 1) + PAD / 2
@@ -354,15 +359,9 @@ class Plan:
         self.small_p = self.bus["VSS_HIGH"] + self.bus_width / 2 + BUS_CLEAR + hanging
         # the well starts above the bus, so that both lines see the same substrate under them
         self.well_bottom = self.small_p - WELL_ENCLOSURE - 1.0
-        rail = self.small_p + self.p_small + TAP_GAP
-        self.rails_p = [rail]
-        self.p_tail_edges = []
-        for _ in PMOS_TAIL_ROWS:
-            edge = rail + TAP + TAP_GAP + self.p_tail
-            self.p_tail_edges.append(edge)
-            rail = edge + BAR_PITCH
-            self.rails_p.append(rail)
-        self.top = rail + TAP
+        self.p_tail_edges, self.rails_p = tail_stack(self.small_p + self.p_small + TAP_GAP, len(PMOS_TAIL_ROWS),
+                                                     self.p_tail)
+        self.top = self.rails_p[-1] + TAP
         self.well_top = self.top + WELL_ENCLOSURE
         # Metal5 lines along the row: bias and enables over the NMOS tails, VH over the PMOS tails
         self.m5 = {"VL": 2.0, "VM": 3.0}
