@@ -409,7 +409,11 @@ def tail_rows(sheet, plan, sizes, kind):
     return ys
 
 
-def tail_columns(sheet, plan, ys_n, ys_p):
+def tail_columns(sheet, plan, ys_n, ys_p, low, high):
+    ys_n["TN1"].append(low.reach_track("TN1", LEFT_COLUMN))
+    ys_n["TN2"].append(low.reach_track("TN2", RIGHT_COLUMN))
+    ys_p["TP1"].append(high.reach_track("TP1", LEFT_COLUMN))
+    ys_p["TP2"].append(high.reach_track("TP2", RIGHT_COLUMN))
     for ys, x in ((ys_n["TN1"], LEFT_COLUMN), (ys_n["TN2"], RIGHT_COLUMN),
                   (ys_p["TP1"], LEFT_COLUMN), (ys_p["TP2"], RIGHT_COLUMN)):
         sheet.stub(x, min(ys), max(ys))
@@ -475,11 +479,7 @@ def channel(kit, plan, sizes):
     low.add(None, "xsn2", ["SN2", "TN2"], ["EN"], gap=ISLAND_GAP)
     low.finish()
 
-    ys_n["TN1"].append(low.reach_track("TN1", LEFT_COLUMN))
-    ys_n["TN2"].append(low.reach_track("TN2", RIGHT_COLUMN))
-    ys_p["TP1"].append(high.reach_track("TP1", LEFT_COLUMN))
-    ys_p["TP2"].append(high.reach_track("TP2", RIGHT_COLUMN))
-    tail_columns(sheet, plan, ys_n, ys_p)
+    tail_columns(sheet, plan, ys_n, ys_p, low, high)
 
     # bus stubs straight through both drain switches, the rest over the long NMOS transfer gate
     stubs = {net: transfer_n.poly_x[0][0] + 0.6 + STUB_PITCH * i for i, net in enumerate(CHANNEL_STUBS)}
@@ -554,11 +554,7 @@ def idle(kit, plan, sizes):
     pull_up = high.add(None, "xpu", ["ANY", "VDD"], ["VH"])
     high.finish()
 
-    ys_n["TN1"].append(low.reach_track("TN1", LEFT_COLUMN))
-    ys_n["TN2"].append(low.reach_track("TN2", RIGHT_COLUMN))
-    ys_p["TP1"].append(high.reach_track("TP1", LEFT_COLUMN))
-    ys_p["TP2"].append(high.reach_track("TP2", RIGHT_COLUMN))
-    tail_columns(sheet, plan, ys_n, ys_p)
+    tail_columns(sheet, plan, ys_n, ys_p, low, high)
 
     # follower gates, up to VM over the NMOS tails
     x = pair_n.strip_x[0]

@@ -10,7 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "check_rules.py")
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 
 spec = importlib.util.spec_from_file_location("check_rules", SCRIPT)
 check_rules = importlib.util.module_from_spec(spec)
