@@ -437,12 +437,16 @@ def spread(stubs):
         raise RuntimeError(f"Metal4 stubs closer than {STUB_PITCH} um: {sorted(stubs.items(), key=lambda t: t[1])}")
 
 
-def channel(kit, plan, sizes):
-    sizes = sizes["amux_channel"]
-    sheet = Sheet(kit, "amux_channel")
+def tail_cell(kit, plan, sizes, name):
+    """A cell of the row with its frame and both stacks of tails drawn."""
+    sizes = sizes[name]
+    sheet = Sheet(kit, name)
     frame(sheet, plan, PITCH)
-    ys_n = tail_rows(sheet, plan, sizes, "n")
-    ys_p = tail_rows(sheet, plan, sizes, "p")
+    return sheet, sizes, tail_rows(sheet, plan, sizes, "n"), tail_rows(sheet, plan, sizes, "p")
+
+
+def channel(kit, plan, sizes):
+    sheet, sizes, ys_n, ys_p = tail_cell(kit, plan, sizes, "amux_channel")
 
     # PMOS switches, parkers, inverter, pair and transfer gate, mirrored towards the bus
     high = Row(sheet, sizes, "p", plan.small_p, -1, plan.p_small, "VDD", SMALL_P_TRACKS, SMALL_P_BARS)
@@ -521,11 +525,7 @@ IDLE_LANE = 40.0
 
 
 def idle(kit, plan, sizes):
-    sizes = sizes["amux_idle"]
-    sheet = Sheet(kit, "amux_idle")
-    frame(sheet, plan, PITCH)
-    ys_n = tail_rows(sheet, plan, sizes, "n")
-    ys_p = tail_rows(sheet, plan, sizes, "p")
+    sheet, sizes, ys_n, ys_p = tail_cell(kit, plan, sizes, "amux_idle")
 
     # NMOS followers and tail switches, the wired NOR and the NMOS inverter halves
     low = Row(sheet, sizes, "n", plan.small_n, +1, plan.n_small, "VSS", IDLE_N_TRACKS, IDLE_N_BARS)
