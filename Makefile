@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
-TYPICAL_BENCHES := linearity mismatch settling crosstalk stability startup scan overload noise supply sequencer
+TYPICAL_BENCHES := linearity mismatch settling crosstalk stability startup scan overload idle_supply noise supply sequencer
 
 .PHONY: all rtl gates gds rules plots test pytest signoff pending typical crossings clean
 

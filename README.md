@@ -26,38 +26,45 @@ bus, so it draws no current.
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been drawn yet), in the run
-`signoff run signoff/anode_mux.toml` of the CI on 2026-12-25, at the corners tt (3.3 V, 27 C), ss_cold
-(3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The worst corner is named. The specification
-asks for nonlinearity and settling on the extracted array, so those two rows are held on the schematic
-until the layout exists.
+Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run`, which calls
+`signoff run` on signoff/amux_array.toml and signoff/anode_mux.toml) at the corners tt (3.3 V, 27 C),
+ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the worst corner is named.
+Every whole-circuit bench simulates the array as extracted from its layout (devices and wiring
+capacitance, no wire resistance), with the bias, the TIAs and the level shifters on their schematics.
+array_nonlinearity is the array alone, extracted.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| nonlinearity | 1% FS | 0.093% FS | ss_cold | met on the schematic |
-| gain_mismatch, 16 samples | 1.5% | 0.130% | tt | met |
-| gain_mismatch_stretch | 0.5% | 0.130% | tt | met (stretch) |
-| offset, 16 samples | 4 mV | 1.53 mV | tt | met |
-| settling | 250 ns | 116 ns | ss_hot | met on the schematic |
-| crosstalk | 0.1% FS | 0.00007% FS | ss_hot | met |
-| stability | 60 deg | 68.0 deg | ss_cold | met |
-| startup | 20 us | 8.2 us | ss_hot | met |
-| supply_current | 2 mA | 1.67 mA | tt | met |
+| array_nonlinearity | 1% FS | 0.078% FS | ss_cold | met, extracted |
+| nonlinearity | 1% FS | 0.078% FS | ss_cold | met, extracted |
+| gain_mismatch, 16 samples | 1.5% | 0.137% | tt | met |
+| gain_mismatch_stretch | 0.5% | 0.137% | tt | met (stretch) |
+| offset, 16 samples | 4 mV | 2.04 mV | tt | met |
+| settling | 250 ns | 133 ns | ss_cold | met, extracted |
+| crosstalk | 0.1% FS | 0.00011% FS | ff_hot | met |
+| stability | 60 deg | 36.1 deg | ss_cold | unmet with a clamp conducting (71.1 deg with a channel on, 69.0 with every enable low), pending |
+| startup | 20 us | 8.43 us | ss_hot | met |
+| supply_current | 2 mA | 1.257 mA | tt | met |
 | function_typical | 8 channels | 8 | tt | met |
 | function | 8 channels | 8 | every corner | met |
 | model_gain | 0.3% | not run | | unmet, the model is not built yet |
-| noise (stretch) | 10 uVrms | 14.0 uVrms | ss_hot | unmet (11.2 uVrms at tt), an estimate from .noise |
+| noise (stretch) | 10 uVrms | 14.2 uVrms | ss_hot | unmet (11.3 uVrms at tt), an estimate from .noise |
 | sequencer_bench | 0 failures | 0 | | met |
 | sequencer_reset | 0 unknown outputs | 0 | | met |
 | flow_routing, slack_slow, slack_fast | 0 | not run | | unmet, the flow is not built yet |
 | enables_high (own row) | 0 | 0 | every corner | met |
-| settling_after_idle (own row) | 250 ns | 138 ns | ff_hot | met |
-| overload_recovery (own row) | 250 ns | 103 ns | ss_hot | met |
+| settling_after_idle (own row) | 250 ns | 134 ns | ss_hot | met |
+| overload_recovery (own row) | 250 ns | 116 ns | ss_cold | met |
+| idle_current (own row) | 40 to 65 uA | 51.0 to 52.6 uA | | met |
 
-The signoff verdict of that run is SIGNOFF OPEN: every failed item is on the pending list
-(signoff/pending), which CI prints. The linearity bench of that run reads a differential gain of 5.06 V/V at tt.
-The gain follows the transfer gates and Rf over process and temperature, and `make crossings` reads
-6.64 V/V on the schematic at ff devices with wcs resistors, -20 C and 3.0 V, where the output swing is widest.
+DRC is clean and LVS matches (234 devices, 31 ports), and both planted layout and schematic faults of the
+array are caught by LVS. The verdict of signoff/amux_array.toml is SIGNOFF PASS and that of
+signoff/anode_mux.toml is SIGNOFF OPEN: every failed item is on the pending list (signoff/pending),
+which CI prints. The linearity bench reads a differential gain of 5.03 V/V at tt. The gain follows the
+transfer gates and Rf over process and temperature (4.14 V/V at ss_hot, 5.82 V/V at ss_cold), and
+`make crossings` reads 6.59 V/V on the schematic at ff devices with wcs passives, -20 C and 3.0 V,
+where the output swing is widest. The supply current is 1,278 uA with every enable low and 1,226 uA with
+one channel on at tt (idle_supply bench).
 
 ## Sign-off
 
@@ -75,7 +82,7 @@ Two commands do everything on a fresh machine of this kind, from the project roo
 
 ```
 make typical   # the whole mux at the typical corner, bench by bench, with its figures
-.ci/run        # installs what the checks use, then runs make test: build, pytest, signoff run, pending list
+.ci/run        # installs what the checks use, then runs make test: build, GDS, rules, pytest, signoff run, pending list
 ```
 
 `make crossings` runs every block bench of benches/blocks.toml (bias, channel, idle set, level shifter,
@@ -84,10 +91,11 @@ fast and hot at 3.0 V with bcs passives, skewed devices when cold, and rppd agai
 results are in doc/design_review.rst. `make gds` draws the array, `make rules` measures LU.b and the
 wide-metal spacing on it with layout/check_rules.py, and `make plots` redraws doc/amux_array_layout.png.
 
-Run times on this machine (8 cores): the whole CI took 11 min 11 s. The start-up bench, the longest
-analog run, took 97 s at tt, 97 s at ss_cold, 96 s at ss_hot and 104 s at ff_hot, each alone with
-`signoff sim signoff/anode_mux.toml startup --corner CORNER`. The supply bench runs the synthesized
-sequencer on transistors and takes about 9 minutes at tt.
+Run times on this machine (8 cores): the whole CI took CI_TIME. The extracted array makes every
+whole-circuit run slower than on the schematic. In that run a mismatch sample took about 3 minutes (32 of
+them), the stability and settling benches 10 to 11 minutes a corner, the start-up bench 2.5 minutes, and
+the supply bench, which runs the synthesized sequencer on transistors over two slots at dwell 14, 18
+minutes at tt.
 
 ## Blocks
 
