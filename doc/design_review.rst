@@ -253,6 +253,11 @@ between two VSS lines. The array's schematic has lost its estimated wire loads, 
 carries. The extracted bus is 152 fF on IOP and 155 fF on ION (75 and 77 fF to VSS, 60 fF between the two
 lines), against the 100 fF that the schematic assumed, so the schematic was light.
 
+With the array simulated from its layout, a slip in the channel's schematic no longer moves a
+whole-circuit figure. The planted fault that wires the PMOS tail switches to EN is therefore judged by the
+array's LVS, like the planted layout fault that lands channel 5's enable via on the EN4 line. The CI run
+catches both.
+
 Crossings
 ---------
 
