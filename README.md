@@ -142,6 +142,7 @@ The picture was drawn by `make plots` from the GDS that `make gds` writes.
 ## What is not built yet
 
 The Python model with its long scan, the stock OpenROAD flow for the sequencer and the datasheet are still
-to come, together with the planted fault that moves a figure of the model. signoff/pending lists each of
-them, and every unmet row, with its reason. doc/design_review.rst holds the review findings and the cases
+to come, together with the planted fault that moves a figure of the model. The TIA loop with a clamp
+conducting is still short of 60 degrees (see doc/failures.md). signoff/pending lists each of them, and
+every unmet row, with its reason. doc/design_review.rst holds the review findings and the cases
 that cover them, and doc/failures.md the design failures met so far.
