@@ -91,7 +91,7 @@ fast and hot at 3.0 V with bcs passives, skewed devices when cold, and rppd agai
 results are in doc/design_review.rst. `make gds` draws the array, `make rules` measures LU.b and the
 wide-metal spacing on it with layout/check_rules.py, and `make plots` redraws doc/amux_array_layout.png.
 
-Run times on this machine (8 cores): the whole CI took CI_TIME. The extracted array makes every
+Run times on this machine (8 cores): the whole CI took 44 min 0 s. The extracted array makes every
 whole-circuit run slower than on the schematic. In that run a mismatch sample took about 3 minutes (32 of
 them), the stability and settling benches 10 to 11 minutes a corner, the start-up bench 2.5 minutes, and
 the supply bench, which runs the synthesized sequencer on transistors over two slots at dwell 14, 18
