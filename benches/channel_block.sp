@@ -19,8 +19,7 @@ vion vm ion 0
 ven en 0 {vdd}
 xdut inp inn iop ion en vl vh vdd 0 amux_channel
 
-* With the default gmin the first point of a sweep on the extracted array came out 0.6 uA off on
-* the bus, while the same point reached from its neighbour did not.
+* gmin as in the array's own bench, whose first sweep point came out 0.6 uA off at the default.
 .options reltol=1e-6 vntol=1e-9 gmin=1e-15
 .control
 set wr_singlescale

@@ -1,8 +1,9 @@
 # Design failures
 
-Each entry is a failure met while designing anode-mux, with its cause and the fix that went in. Every
-figure comes from the schematic. "signoff sim" names a single bench run at one corner, and "the CI run"
-is the `signoff run signoff/anode_mux.toml` that the README's table comes from.
+Each entry is a failure met while designing anode-mux, with its cause and the fix that went in. A figure
+comes from the schematic unless its note says that the extracted array was simulated. "signoff sim"
+names a single bench run at one corner, and "the CI run" is the `signoff run signoff/anode_mux.toml`
+that the README's table comes from.
 
 ## Channel gain at half the target
 
