@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 TYPICAL_BENCHES := linearity mismatch settling crosstalk stability startup scan overload idle_supply noise supply sequencer
 
-.PHONY: all rtl gates gds rules plots test pytest signoff pending typical crossings clean
+.PHONY: all rtl gates gds rules plots datasheet-plots long-scan test pytest signoff pending typical crossings clean
 
 all: rtl gates gds
 
@@ -14,14 +14,19 @@ build/rtl/amux_sequencer.vvp: rtl/amux_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-gates: build/rtl/amux_sequencer_gates.sp
+gates: build/rtl/amux_sequencer_gates.cdl
 
 build/rtl/amux_sequencer_gates.v: rtl/amux_sequencer.sv flow/synth_sequencer.tcl
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/amux_sequencer_synth.log -c flow/synth_sequencer.tcl
 
-build/rtl/amux_sequencer_gates.sp: build/rtl/amux_sequencer_gates.v flow/netlist_to_spice.py
-	python3 flow/netlist_to_spice.py $< $@
+build/rtl/amux_sequencer_gates.cdl: build/rtl/amux_sequencer_gates.v flow/gates_cdl.tcl
+	openroad -exit -no_init -no_splash -log build/rtl/amux_sequencer_cdl.log flow/gates_cdl.tcl > /dev/null
+
+# the sequencer through the stock OpenROAD flow, outside all
+.PHONY: flow
+flow:
+	bash flow/run_flow.sh build/flow
 
 # array layout, drawn with the kit's PCells
 gds: build/gds/amux_array.gds
@@ -33,6 +38,17 @@ build/gds/amux_array.gds: layout/amux_array.py spice/amux_channel.sp spice/amux_
 # the layout picture in doc/, committed, so this is not part of all
 plots: build/gds/amux_array.gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py build/gds/amux_array.gds doc/amux_array_layout.png 1200
+
+# the datasheet curves in doc/, committed, from whole-circuit runs at tt and the locked corners,
+# then the gain over supply and input common mode that the datasheet quotes
+datasheet-plots: rtl gds
+	signoff sim signoff/anode_mux.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/datasheet/linearity/corners
+	signoff sim signoff/anode_mux.toml linearity --corner tt --at temp=-20,0,27,55,85 -j 2 --out build/datasheet/linearity/temperature
+	signoff sim signoff/anode_mux.toml settling --corner tt -j 1 --out build/datasheet/settling
+	signoff sim signoff/anode_mux.toml noise --corner tt -j 1 --out build/datasheet/noise
+	python3 doc/plot_datasheet.py build/datasheet
+	signoff sim signoff/anode_mux.toml linearity --corner tt --at vdd=3.0,3.6 -j 2 --out build/datasheet_figures/supply
+	signoff sim signoff/anode_mux.toml linearity --corner tt --at cm=-0.3,0.3 -j 2 --out build/datasheet_figures/common_mode
 
 # the project's own measurement of LU.b and the wide-metal spacing
 rules: build/gds/amux_array.gds
@@ -63,3 +79,9 @@ BLOCK_BENCHES := bias_block channel_block idle_block level_flip level_powerup ti
 crossings:
 	@status=0; for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
 	  signoff sim benches/blocks.toml $$bench --corner $$corner || status=1; done; done; exit $$status
+
+# one second of eight tones through the channel model, fitted at tt, recorded in doc/long_scan.md
+long-scan: all
+	signoff sim signoff/anode_mux.toml model --corner tt -j 1 --out build/long_scan
+	python3 model/scan.py build/long_scan/spec/model/tt/model_parameters.json --seconds 1 --seed 1 \
+	  --record doc/long_scan.md

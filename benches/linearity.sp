@@ -3,7 +3,9 @@ anode-mux linearity, channel 3 swept over the input range
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
-xfix d0 d1 d2 d3 d4 d5 d6 d7 en0 en1 en2 en3 en4 en5 en6 en7 outp outn vm vdd vddd 0 amux_fixture
+* input common mode off VM, for sweeps with --at cm=...
+.param cm=0
+xfix d0 d1 d2 d3 d4 d5 d6 d7 en0 en1 en2 en3 en4 en5 en6 en7 outp outn vm vdd vddd 0 amux_fixture cm={cm}
 
 * channel 3 selected, the others idle at the common mode
 vd0 d0 0 0

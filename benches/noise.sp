@@ -24,6 +24,7 @@ ven7 en7 0 0
 
 .control
 noise v(outp,outn) vd3 dec 20 100 10k
+wrdata noise_density.txt noise1.inoise_spectrum
 setplot noise2
 let input_uvrms = inoise_total * 1e6
 if input_uvrms > 0

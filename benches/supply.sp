@@ -1,6 +1,6 @@
 anode-mux supply current over two scan slots at dwell 14, synthesized sequencer on transistors
 .include benches/fixture.sp
-.include build/rtl/amux_sequencer_gates.sp
+.include build/rtl/amux_sequencer_gates.cdl
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -26,10 +26,11 @@ xrun run run_source drive 0 sg13g2_buf_2
 * sequencer on VDDD, mask 8'h03, dwell 14
 * Two slots of the product's dwell, 640 ns, keep this gate-level run near 0.8 us. The mean is taken
 * from one rise of EN0 to the next, so the window holds two whole slots, gaps included.
-xsequencer clk rst_n run
-+ vddd vddd 0 0 0 0 0 0
+xsequencer chan0 chan1 chan2 clk
 + 0 vddd vddd vddd 0 0 0 0
-+ seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 chan0 chan1 chan2 sample vddd 0 amux_sequencer_gates
++ seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7
++ vddd vddd 0 0 0 0 0 0
++ rst_n run sample vddd 0 amux_sequencer_gates
 xbuffer0 en0 seq0 vddd 0 sg13g2_buf_2
 xbuffer1 en1 seq1 vddd 0 sg13g2_buf_2
 xbuffer2 en2 seq2 vddd 0 sg13g2_buf_2

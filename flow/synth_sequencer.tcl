@@ -18,7 +18,15 @@ yosys dfflibmap -liberty $liberty
 yosys abc -liberty $liberty
 yosys opt_clean -purge
 
-# Constants stay as 1'b0 and 1'b1, which the SPICE writer ties to VSS and VDD
+# Ties and buffers for OpenROAD
+# OpenROAD's Verilog reader turns a constant into a floating net (1'b1 became one_ in the CDL), so
+# constants go to tie cells. Nets joined by assign get a buffer, so that each port keeps its own net.
+yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+yosys insbuf -buf sg13g2_buf_1 A X
+yosys opt_clean -purge
+
+# The gate-level subcircuit keeps a name apart from the RTL module
+yosys rename amux_sequencer amux_sequencer_gates
 yosys check -assert
 yosys tee -o $out/amux_sequencer_synth.rpt stat -liberty $liberty
 yosys write_verilog -noattr -noexpr -nohex -nodec $out/amux_sequencer_gates.v

@@ -1,0 +1,125 @@
+"""Behavioural model of the anode-mux channels, with parameters taken from block simulations."""
+
+import json
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+CHANNELS = 8
+
+
+class ModelError(ValueError):
+    """A parameter set that cannot be used."""
+
+
+@dataclass(frozen=True)
+class Channel:
+    """One channel from its differential input x (V) to the sampled differential output (V).
+
+    The static transfer is y = G (x - Vos) + a3 x^3. A sample starts from the output held before
+    and approaches the static value with the settling constant tau, so after the time t from the
+    enable edge to the ADC's hold the error left is (previous - static) exp(-t / tau). The noise
+    referred to the input has a white floor and a 1/f corner.
+    """
+
+    gain: float            # G, V/V
+    offset: float          # Vos, V at the input
+    cubic: float           # a3, V/V^3
+    tau: float             # settling constant, s
+    noise_white: float     # white floor at the input, V/sqrt(Hz)
+    noise_corner: float    # 1/f corner, Hz
+
+    def static(self, x):
+        x = np.asarray(x, float)
+        return self.gain * (x - self.offset) + self.cubic * x ** 3
+
+    def settle(self, previous, x, hold_time):
+        target = self.static(x)
+        if self.tau == 0:
+            return target
+        return target + (np.asarray(previous, float) - target) * math.exp(-hold_time / self.tau)
+
+    def noise_density(self, frequency):
+        """Input-referred noise density in V/sqrt(Hz)."""
+        frequency = np.asarray(frequency, float)
+        return self.noise_white * np.sqrt(1 + self.noise_corner / frequency)
+
+    def noise_bandwidth(self):
+        """Noise bandwidth of a single pole with the settling constant, in Hz."""
+        return 1 / (4 * self.tau)
+
+
+UNITS = {
+    "gain": "V/V",
+    "offset": "V",
+    "cubic": "V/V^3",
+    "tau": "s",
+    "noise_white": "V/sqrt(Hz)",
+    "noise_corner": "Hz",
+}
+NON_NEGATIVE = ("tau", "noise_white", "noise_corner")
+
+
+def channel_to_dict(channel):
+    return {name: {"value": getattr(channel, name), "unit": unit} for name, unit in UNITS.items()}
+
+
+def channel_from_dict(entry, index):
+    if not isinstance(entry, dict):
+        raise ModelError(f"channel {index}: not a table of quantities")
+    unknown = set(entry) - set(UNITS)
+    if unknown:
+        raise ModelError(f"channel {index}: unknown quantity {sorted(unknown)[0]}")
+    values = {}
+    for field in fields(Channel):
+        quantity = entry.get(field.name)
+        if not isinstance(quantity, dict) or set(quantity) != {"value", "unit"}:
+            raise ModelError(f"channel {index}: {field.name} must have exactly a value and a unit")
+        if quantity["unit"] != UNITS[field.name]:
+            raise ModelError(f"channel {index}: {field.name} is in {quantity['unit']!r}, "
+                             f"not {UNITS[field.name]!r}")
+        value = quantity["value"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"channel {index}: {field.name} is not a finite number")
+        if field.name in NON_NEGATIVE and value < 0:
+            raise ModelError(f"channel {index}: {field.name} is negative")
+        values[field.name] = float(value)
+    if values["gain"] == 0:
+        raise ModelError(f"channel {index}: zero gain")
+    return Channel(**values)
+
+
+def save_parameters(path, channels, corner, source):
+    if len(channels) != CHANNELS:
+        raise ModelError(f"{CHANNELS} channels are needed, got {len(channels)}")
+    document = {
+        "generated_by": source,
+        "corner": corner,
+        "channels": [channel_to_dict(channel) for channel in channels],
+    }
+    with open(path, "w") as handle:
+        json.dump(document, handle, indent=2)
+        handle.write("\n")
+
+
+def load_parameters(path):
+    """The corner and the eight channels of a parameter file."""
+    try:
+        with open(path) as handle:
+            document = json.load(handle)
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no such parameter file") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ModelError(f"{path}: unreadable ({error})") from None
+    if not isinstance(document, dict) or not isinstance(document.get("channels"), list):
+        raise ModelError(f"{path}: no list of channels")
+    if not isinstance(document.get("corner"), str):
+        raise ModelError(f"{path}: no corner")
+    channels = document["channels"]
+    if len(channels) != CHANNELS:
+        raise ModelError(f"{path}: {CHANNELS} channels are needed, got {len(channels)}")
+    try:
+        return document["corner"], [channel_from_dict(entry, index) for index, entry in enumerate(channels)]
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None

@@ -1,0 +1,74 @@
+"""Model parameters fitted to block simulations."""
+
+import math
+
+import numpy as np
+
+from model.measure import MeasureError, fit_line, step_settling
+
+
+def fit_transconductance(x, current):
+    """Differential bus current i = gm (x - Vos) + c3 x^3 by least squares.
+
+    Returns gm (A/V), Vos (V) and c3 (A/V^3). No even-order term is fitted, because the two
+    halves of the bus cancel it.
+    """
+    x, current = np.asarray(x, float), np.asarray(current, float)
+    if x.shape != current.shape or len(x) < 4:
+        raise MeasureError("at least four matching points are needed")
+    design = np.column_stack([x, np.ones_like(x), x ** 3])
+    (gm, intercept, cubic), *_ = np.linalg.lstsq(design, current, rcond=None)
+    if gm == 0:
+        raise MeasureError("zero transconductance")
+    return float(gm), float(-intercept / gm), float(cubic)
+
+
+def fit_transimpedance(current, vout):
+    """Transimpedance (V/A, positive for an inverting TIA) from a DC sweep of its input current."""
+    slope, _ = fit_line(current, vout)
+    if slope >= 0:
+        raise MeasureError("the TIA output does not fall with its input current")
+    return -slope
+
+
+def settling_constant(t, v, edge, tolerance=1e-3, final_after=500e-9):
+    """The single-pole constant that settles a step to the tolerance in the measured time."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    initial_time = edge - 1e-9
+    final_time = float(t[-1])
+    settle, step = step_settling(t, v, edge, initial_time, final_time, tolerance, final_after)
+    if step == 0:
+        raise MeasureError("no step")
+    return settle / math.log(1 / tolerance)
+
+
+def fit_noise(frequency, density):
+    """White floor (same unit as density) and 1/f corner (Hz) of density^2 = white^2 (1 + fc/f).
+
+    The fit is linear in white^2 and white^2 fc, weighted so that every point counts by its
+    relative error.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.shape != density.shape or len(frequency) < 3:
+        raise MeasureError("at least three matching points are needed")
+    if np.any(frequency <= 0) or np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise MeasureError("frequencies and densities must be positive")
+    power = density ** 2
+    design = np.column_stack([np.ones_like(frequency), 1 / frequency]) / power[:, None]
+    (white_power, flicker), *_ = np.linalg.lstsq(design, np.ones_like(frequency), rcond=None)
+    if white_power <= 0 or flicker < 0:
+        raise MeasureError("the density is not a white floor with a 1/f rise")
+    return math.sqrt(white_power), flicker / white_power
+
+
+def integrated_noise(frequency, density):
+    """Root of the integral of density^2 over the frequencies given, trapezoidal."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    power = density ** 2
+    return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
+
+
+def fitted_gain(x, y):
+    """Gain as the rows define it, the slope of the least-squares line."""
+    slope, _ = fit_line(x, y)
+    return slope

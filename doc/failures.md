@@ -164,3 +164,16 @@ held the step at 1 ns over the whole 25 us, although the sequencer sits in reset
 move. The bench now drives the enable buffers from 0 V, which is what the sequencer gives in reset, and
 lets the step grow to 5 ns. It reads 7.45 us at tt in about 3 minutes under the same load (signoff sim),
 where the 1 ns run read 7.45 us too.
+
+## Gate netlist without supplies
+
+The supply bench's gate netlist now comes from OpenROAD's write_cdl with the kit's CDL as masters
+(flow/gates_cdl.tcl). The first netlist left every cell's VDD and VSS on nets named _unconnected_N,
+because a Yosys netlist has no supply nets. The script now creates VDD and VSS as ports, connects the
+cells' supply pins to them with global_connect, and stops if any cell input is still open. The same
+check found two more slips. OpenROAD's Verilog reader turned a 1'b1 pin connection into a floating net,
+and left a port that Yosys drove through an assign unconnected. Synthesis now maps constants to
+sg13g2_tiehi and sg13g2_tielo and buffers nets joined by assign. write_cdl also writes the ports in
+alphabetical order, with VDD and VSS last, so the sequencer's instance line in benches/supply.sp follows
+that order and must be checked whenever the RTL's ports change. With the new netlist the supply bench
+reads 1.2571 mA at tt (signoff sim), where the old one read 1.257 mA.

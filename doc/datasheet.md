@@ -1,0 +1,223 @@
+# anode-mux datasheet
+
+anode-mux is an eight-channel analog multiplexer for a wearable biopotential recorder on IHP SG13G2.
+Each channel takes the differential output of its front-end amplifier, with the common mode at VM. The
+enabled channel turns that voltage into a differential current on a shared bus, and two transimpedance
+amplifiers (TIAs) turn the bus current back into a differential voltage around VM for the ADC. The gain
+is about 5 V/V at typical, so the 400 mV input span becomes a 2 V differential output span. A scan
+sequencer on the 1.2 V core rail steps the channels, and level shifters carry its enables to the 3.3 V
+analog rail.
+
+Because the channel is a voltage-to-current converter, the bus node never swings. Switching channels
+only has to settle the TIAs, not a large switched capacitance, so a new channel settles to 0.1% in about
+110 ns at typical. An off channel is taken off the bus by switches in its tails and drains, and draws no
+current.
+
+## Block diagram
+
+```
+ INP0/INN0 --1k--> +--------------+  IOP  +----------+
+ ...               | amux_channel |======>| amux_tia |--> OUTP --10 pF
+ INP7/INN7 --1k--> |  x8 (array)  |  ION  +----------+
+                   |  + amux_idle |======>| amux_tia |--> OUTN --10 pF
+                   +--------------+       +----------+
+                     ^ EN0..EN7 (3.3 V)
+ clk, rst_n --> amux_sequencer (1.2 V) --> en[7:0] --> amux_level x8
+ IBIAS (10 uA) --> amux_bias --> VL, VH (array), VLT, VHT (TIAs), VM
+```
+
+The 1 kOhm source resistance and the 10 pF loads are the bench's model of the front ends and the ADC.
+Every figure below was simulated with them.
+
+| Block | Contents |
+|---|---|
+| amux_bias | cascoded mirrors from IBIAS for the tail gates VL and VH and the TIA biases VLT and VHT, and VM from an rppd divider (0.500 VDD) |
+| amux_channel | complementary input pairs, one simple tail per input transistor, a CMOS transfer gate between the sources of each pair, tail and drain enable switches |
+| amux_idle | a spare tail set, off the bus, that conducts about 180 ns after the last enable falls, so the first channel after a pause settles as fast as in a scan |
+| amux_tia | two-stage Miller op-amp with Rf = 40 kOhm (rppd) and Cf = 0.4 pF, and output clamps for overload |
+| amux_level | 1.2 V to 3.3 V level shifter that wakes with its output low |
+| amux_sequencer | one-hot scan with a two-cycle break before every channel |
+
+## Pins
+
+| Pin | Domain | Direction | Function |
+|---|---|---|---|
+| INP0..7, INN0..7 | 3.3 V | in | channel inputs, common mode at VM, 400 mV differential span (+-200 mV) |
+| EN0..7 | 1.2 V | in | channel enables, from the sequencer's en[7:0] |
+| OUTP, OUTN | 3.3 V | out | differential output around VM, for a 10 pF ADC input |
+| VM | 3.3 V | out | mid-rail reference, also the common mode that the front ends must drive |
+| IBIAS | 3.3 V | in | 10 uA bias current into a diode-connected NMOS |
+| VDD | | supply | analog rail, 3.0 to 3.6 V |
+| VDDD | | supply | core rail of the sequencer and the level shifters' input side, 1.08 to 1.32 V |
+| VSS | | supply | common ground |
+
+The sequencer's own ports are in the 1.2 V domain.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | scan clock, 50 MHz |
+| rst_n | in | asynchronous reset, asserted low, clears every output |
+| run | in | scan while high; when low, every enable and the strobe go low at the next clock edge |
+| mask[7:0] | in | channels in the scan, visited in ascending order |
+| dwell[7:0] | in | clock cycles that each channel stays enabled, at least 2 |
+| en[7:0] | out | one-hot channel enables, to EN0..7 |
+| chan[2:0] | out | index of the enabled channel |
+| sample | out | strobe for the ADC |
+
+## Timing
+
+Every channel is preceded by two clock cycles with all enables low, so the old channel is off before
+the new one starts. The new channel's enable then stays high for dwell cycles. sample is high for the
+second-to-last cycle of each dwell, and the ADC must hold on its falling edge, which comes dwell - 1
+cycles after the enable rises.
+
+| Event, cycles of clk after the new enable rises | dwell = 14 at 50 MHz |
+|---|---|
+| enable rises (0) | 0 ns |
+| sample rises (dwell - 2) | 240 ns |
+| ADC holds on sample's fall (dwell - 1) | 260 ns |
+| enable falls (dwell) | 280 ns |
+| next enable rises (dwell + 2) | 320 ns |
+
+Dwell 14 is the smallest that meets the 250 ns settling time with a margin, so one slot takes 320 ns
+and a full scan of eight channels 2.56 us (390.6 kHz per channel). The level shifters add 0.4 to
+0.75 ns to a rising enable and 1.6 to 2.2 ns to a falling one (block bench level_flip over the
+crossings, schematic). Settling is counted from the enable edge at the channel.
+
+The sequencer is synthesized on sg13g2_stdcell and placed and routed by the kit's stock OpenROAD flow
+(flow/run_flow.sh, `make flow`) at 50 MHz with a 5% derate. The routed block has no violation, and
+OpenSTA on its extracted parasitics reads a worst slack of 0.139 ns at the slow Liberty corner (1.08 V,
+125 C) and 0.168 ns at the fast one (1.32 V, -40 C). Both are hold checks of the run input, with the
+0.2 ns minimum input delay that the constraints assume. Setup slack is 13.4 ns at the slow corner.
+
+## Electrical characteristics
+
+Unless stated otherwise, the figures come from the clean-clone CI run of 2026-12-25, which runs every
+bench of signoff/anode_mux.toml at the four locked corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
+-20 C, wcs passives), ss_hot (ss, 3.0 V, 85 C, wcs) and ff_hot (ff, 3.6 V, 85 C, bcs). "Extracted" means
+the whole circuit with the array extracted from its layout (devices and wiring capacitance) and the
+bias, TIAs and level shifters on their schematics. The crossings are the corners outside the lock that
+`make crossings` runs on the schematic (doc/design_review.rst, section Crossings).
+
+| Parameter | Conditions | tt | Worst over the locked corners | Limit | Source |
+|---|---|---|---|---|---|
+| Differential gain | slope of the least-squares line over +-200 mV | 5.03 V/V | 4.14 (ss_hot) to 5.82 V/V (ss_cold) | none | extracted, CI |
+| Gain over the crossings | | | 3.81 (ff_bcs_hot_lv) to 6.59 V/V (ff_wcs_cold) | none | schematic, `make crossings` |
+| Gain over temperature | tt, 3.3 V, -20 to 85 C | -0.32 %/K at 27 C | 5.89 V/V at -20 C, 4.20 V/V at 85 C | none | extracted, `make datasheet-plots` |
+| Gain over supply | tt, 27 C | | 4.80 V/V at 3.0 V, 5.24 V/V at 3.6 V | none | extracted, linearity at tt with --at vdd=3.0,3.6 |
+| Gain over input common mode | tt, common mode VM - 0.3 V and VM + 0.3 V | | 5.00 and 4.96 V/V | none | extracted, linearity at tt with --at cm=-0.3,0.3 |
+| Nonlinearity | peak deviation from the line, % of the output span | 0.069% FS | 0.078% FS (ss_cold) | 1% FS | extracted, CI |
+| Nonlinearity over the crossings | | | 0.104% FS (ff_wcs_cold) | 1% FS | schematic, `make crossings` |
+| Gain mismatch, sigma | 16 mismatch samples, untrimmed | 0.137% | 0.137% (tt) | 1.5% (stretch 0.5%) | extracted, CI |
+| Input offset, sigma | same samples | 2.04 mV | 2.04 mV (tt) | 4 mV | extracted, CI |
+| Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 106 ns | 133 ns (ss_cold) | 250 ns | extracted, CI |
+| Settling after idle | first channel after 5 us with run low | | 134 ns (ss_hot) | 250 ns | extracted, CI |
+| Overload recovery to 0.1% | after a channel at 0.8 V differential | | 116 ns (ss_cold) | 250 ns | extracted, CI |
+| Crosstalk | full-scale step on an unselected channel, 250 ns after | | 0.00011% FS (ff_hot) | 0.1% FS | extracted, CI |
+| Input noise | 100 Hz to 10 kHz, .noise estimate | 11.3 uVrms | 14.2 uVrms (ss_hot) | 10 uVrms (stretch, unmet) | extracted, CI |
+| Supply current | 3.3 V and 1.2 V rails with the bench current, mean over two scan slots | 1.257 mA | | 2 mA at tt | extracted, CI |
+| Supply current, still | every enable low / one channel on | 1.278 / 1.226 mA | | none | extracted, CI (idle_supply) |
+| Start-up | both rails ramped from zero, VH, VL, VM and both outputs within 1% | | 8.43 us (ss_hot) | 20 us | extracted, CI |
+| TIA phase margin | channel on / every enable low | 71.1 / 69.0 deg at worst | 36.1 deg with a clamp conducting (ss_cold) | 60 deg (unmet with a clamp conducting) | extracted, CI |
+
+The gain follows the on-resistance of the transfer gates and Rf. It falls at hot, because the mobility
+falls, and rises with VDD, because the gates of the transfer gates sit at the rails. No row bounds the
+absolute gain. Matching and linearity are held, and a per-channel gain trim is left to the system.
+
+Noise is an estimate from .noise of the selected channel through the whole signal path. ngspice has
+no periodic noise analysis, so the noise that the scan folds into each sample is estimated by the model
+below. The flicker noise of the tails dominates in the 100 Hz to 10 kHz band.
+
+With a TIA output clamp conducting (input overload beyond the 0.8 V differential that the overload
+bench applies), the loop's phase margin is only 36 degrees. Recovery from overload still settles in
+116 ns at worst, but the margin is short of the 60 degrees asked, and this stands open in
+signoff/pending (doc/failures.md has the four attempts).
+
+![Transfer curve and deviation from the line](transfer.png)
+
+![Settling between full-scale channels](settling.png)
+
+![Input-referred noise density](noise.png)
+
+![Gain over temperature](gain_temperature.png)
+
+These four pictures are generated by doc/plot_datasheet.py from the runs of `make datasheet-plots`
+(linearity at the four corners and over temperature at tt, settling and noise at tt). Each names its runs
+in its footer. They all come from whole-circuit simulations with the array extracted.
+
+## Channel model
+
+model/channel.py describes each channel k by the sampled output
+
+    y = G_k (x - Vos_k) + a3_k x^3
+
+reached from the previous sample with the settling constant tau_k over the time from the enable edge to
+the ADC's hold, plus noise from the input-referred density e_w sqrt(1 + f_c / f). The model bench
+(`signoff sim signoff/anode_mux.toml model`, model/bench.py) fits every parameter to block
+simulations at the same corner. G_k, Vos_k and a3_k come from the array alone with its bus held at VM,
+times the transimpedance of amux_tia alone. tau_k is the single pole that gives the 0.1% settling time
+of a full-scale current step into the two TIAs with the array's bus on their inputs. The noise comes from
+.noise of the array and of the TIA. The bench then holds the model's gain against the whole circuit on
+transistors, which the fit never sees.
+
+| Parameter | Unit | tt |
+|---|---|---|
+| G | V/V | 5.041 |
+| Vos | mV | 0.000 (no mismatch at tt) |
+| a3 | V/V^3 | -0.454 |
+| tau | ns | 16.2 |
+| e_w (white floor) | nV/sqrt(Hz) | 27.0 |
+| f_c (1/f corner) | Hz | 35,000 |
+| model gain against the whole circuit, worst channel | % | 0.0015 (limit 0.3%) |
+
+The parameters above come from the model bench run by `make long-scan` (`signoff sim
+signoff/anode_mux.toml model --corner tt`, every channel alike at tt). Its gain fit is the linear term,
+so the slope of the least-squares line over +-200 mV is 5.030 V/V for both the model and the whole
+circuit. The same bench in CI prints model.gain_error_pct for the row model_gain.
+
+`make long-scan` then runs the model over one second of eight tones (11 Hz to 4 kHz, 50 to 190 mV) at
+dwell 14 and records every channel's gain, SNDR, worst spur and crosstalk in doc/long_scan.md, with the
+command that made it. The worst spur is the third harmonic of the cubic term, -61.8 dBc at 190 mV. The
+crosstalk from the other seven channels is -139 dB, the residue exp(-260 ns / tau) of the previous
+slot. The SNDR is 50 to 59 dB and is set by noise. In the model the white floor reaches the noise
+bandwidth 1/(4 tau) of about 15 MHz and folds into every sample, about 0.1 mV rms at the input. That
+folded noise is a model estimate, which the .noise figure above does not contain.
+
+## Layout
+
+The array (eight channels and the idle set) is drawn with the kit's PCells by layout/amux_array.py,
+562 x 155 um at a 60 um pitch. Each pair of tails is interleaved ABBA and BAAB over its rows, the input
+pairs are A BB A (NMOS) and A BB AA BB A (PMOS), and IOP and ION run the length of the row on Metal3
+between two VSS lines. DRC is clean and LVS matches. The bias, the TIAs and the level shifters are not
+drawn yet.
+
+![amux_array layout](amux_array_layout.png)
+
+## Changes from the 0.35 um original
+
+The channel keeps the technique of MUX2B in "Analog-VLSI Open-IP for Advanced Sensor Signal Processing
+(5)", section 2: an NMOS and a PMOS input pair on the same inputs, a simple tail under every input
+transistor, and a CMOS transfer gate between the two sources of each pair as the degeneration. What
+changed, and why:
+
+| Original | anode-mux | Why |
+|---|---|---|
+| +2.0 / -1.3 V split supply, ground as the signal reference | one 3.0 to 3.6 V rail with VM at mid-rail as the reference | a wearable recorder has one battery-fed analog rail; VM is made on chip by an rppd divider and is also the front ends' output common mode |
+| 0.35 um 3.3 V devices | sg13_hv MOS of SG13G2 | the 3.3 V rail needs the thick-oxide devices; the core devices only stand 1.2 V |
+| single-ended input against VM | differential input INP/INN on both pairs | the front ends are differential, and the common mode then cancels in the bus current |
+| enable switches in the tails only | switches in the tails and in all four drains | without drain switches the old channel keeps charging its floating source nodes from the bus in subthreshold, a tail of 1.2 to 1.6 mV at the output 250 ns later that adds up over a scan |
+| no idle state | amux_idle, a spare tail set off the bus that conducts once every enable has been low for about 180 ns | when tails turn on after a pause their charge kicks VL and VH by about 10 mV, which took 1.5 us to recover; the idle set turns off with the next enable, so its kick cancels the channel's as the old channel's does in a scan |
+| enables at the analog rail | amux_level on each enable, from 1.2 V to 3.3 V, waking low | the sequencer runs on the 1.2 V core rail; the kit's LevelUp cell may not flip in time at ss_cold with VDDD at 1.08 V, and wakes high when VDD comes first |
+| current receivers outside the cell | two TIAs with Rf/Cf feedback and output clamps | the bus current must come back as a voltage for the ADC; the clamps keep an overloaded channel from driving the TIAs into the rails, so the next channel recovers in time |
+| channels scanned from outside | amux_sequencer on sg13g2_stdcell, with a two-cycle break before every channel | break-before-make keeps two channels from sharing the bus, and the strobe places the ADC's hold after settling |
+
+The gain is set as in the original by the transfer gate's on-resistance R and the input transistors'
+gm, as 4 Rf / (R + 2/gm), here with R near 28 kOhm and Rf = 40 kOhm. The tails are not cascoded,
+because a cascode leaves no headroom at 3.0 V when slow and cold. Their long devices (8 um) trade that
+headroom against matching and flicker noise.
+
+## Verification status
+
+signoff/anode_mux.toml ends in SIGNOFF OPEN and signoff/amux_array.toml in SIGNOFF PASS. The rows still
+open are listed, with their best figures, in signoff/pending: the TIA phase margin with a clamp
+conducting, and the stretch noise row.
