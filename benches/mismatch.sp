@@ -21,11 +21,13 @@ ven7 en7 0 0
 * Under mismatch the DC point with a channel on was not always found from scratch, so the outputs
 * and VM start at mid-rail.
 .nodeset v(vm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+* The enable level reaches the control section as a vector. Reading it from an operating point
+* would cost one more search from scratch.
+.csparam vddd_level = {vddd}
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let high = v(vddd)
+let high = vddd_level
 set level = $&high
 foreach index 0 1 2 3 4 5 6 7
   alter ven{$index} dc = $level

@@ -54,6 +54,9 @@ vproben fbn outn dc 0 ac 0
 iproben 0 fbn dc 0 ac 0
 cloadn outn 0 10p
 
+* The enable level reaches the control section as a vector, without an operating point.
+.csparam vddd_level = {vddd}
+
 .control
 * states of use
 * 1: channel 3 on at zero input. 2: every enable low, as in each gap of a scan.
@@ -61,8 +64,13 @@ cloadn outn 0 10p
 * Middlebrook's double injection, one loop at a time. Tv from the voltage run and Ti from the
 * current run give T = (Tv Ti - 1)/(Tv + Ti + 2).
 set complete = 1
-op
-let high = v(vddd)
+
+* Every AC run searches its operating point from scratch. We take it from ngspice's transient
+* fallback alone, since the DC searches before it fail with a channel on at tt and take longer
+* than the fallback even where they succeed.
+optran 0 0 0 100n 10u 0
+
+let high = vddd_level
 set level = $&high
 foreach state 1 2 3 4
   alter ven3 dc = $level
@@ -80,14 +88,15 @@ foreach state 1 2 3 4
     alter vin3n dc = 0.4
   end
   set state_worst = 180
+  * 100 kHz lies on the old 1 kHz grid and decades below the 40 to 70 MHz crossing
   foreach side p n
     alter @vprobe{$side}[acmag] = 1
     alter @iprobe{$side}[acmag] = 0
-    ac dec 50 1k 1g
+    ac dec 50 100k 1g
     set voltage_run = $curplot
     alter @vprobe{$side}[acmag] = 0
     alter @iprobe{$side}[acmag] = 1
-    ac dec 50 1k 1g
+    ac dec 50 100k 1g
     alter @iprobe{$side}[acmag] = 0
 
     let feedback = {$voltage_run}.v(fb{$side})

@@ -72,9 +72,10 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 benches at every corner, draws the mismatch samples, applies the planted faults and holds each figure to
 the limits of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Two
 configurations are run. signoff/amux_array.toml judges the drawn array (DRC, LVS, extraction, the
-array_nonlinearity row and the planted layout fault), and signoff/anode_mux.toml judges the whole mux,
-with the extracted array in every whole-circuit bench. Their limits are locked copies in
-signoff/amux_array.limits.toml and signoff/anode_mux.limits.toml.
+array_nonlinearity row and the planted layout and schematic faults), and signoff/anode_mux.toml judges the
+whole mux, with the extracted array in every whole-circuit bench, the channel model (model bench) and the
+sequencer's logic benches and stock OpenROAD flow (sequencer and flow benches). Their limits are locked
+copies in signoff/amux_array.limits.toml and signoff/anode_mux.limits.toml.
 
 ## Getting started
 
@@ -85,11 +86,20 @@ make typical   # the whole mux at the typical corner, bench by bench, with its f
 .ci/run        # installs what the checks use, then runs make test: build, GDS, rules, pytest, signoff run, pending list
 ```
 
-`make crossings` runs every block bench of benches/blocks.toml (bias, channel, idle set, level shifter,
-TIA, linearity) once on the schematic at the crossings outside the locked corners: slow and cold at 3.6 V,
-fast and hot at 3.0 V with bcs passives, skewed devices when cold, and rppd against transistors. Its
-results are in doc/design_review.rst. `make gds` draws the array, `make rules` measures LU.b and the
-wide-metal spacing on it with layout/check_rules.py, and `make plots` redraws doc/amux_array_layout.png.
+CI needs ngspice, Icarus, Verilator, Yosys, OpenROAD with OpenSTA, Magic, netgen, KLayout, the IHP
+SG13G2 PDK under $PDK_ROOT, ORFS under $FLOW_HOME, $PYTHON_EXE with the klayout module, and the Python
+packages of requirements.txt (numpy, scipy, matplotlib with pillow, pytest), which it installs.
+
+A few targets stay outside CI because they are long or write committed files:
+
+| Target | What it does |
+|---|---|
+| `make crossings` | every block bench of benches/blocks.toml once on the schematic at the crossings outside the locked corners (slow and cold at 3.6 V, fast and hot at 3.0 V with bcs passives, skewed devices when cold, rppd against transistors), recorded in doc/design_review.rst |
+| `make long-scan` | the model bench at tt, then one second of eight tones through the channel model, recorded in doc/long_scan.md |
+| `make datasheet-plots` | the whole-circuit runs behind the datasheet and its four plots (doc/plot_datasheet.py) |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow |
+| `make plots` | doc/amux_array_layout.png from the GDS |
+| `make gds`, `make rules` | the array's GDS, and LU.b and the wide-metal spacing measured on it by layout/check_rules.py |
 
 Run times on this machine (8 cores): the whole CI took 44 min 0 s. The extracted array makes every
 whole-circuit run slower than on the schematic. In that run a mismatch sample took about 3 minutes (32 of
@@ -109,6 +119,18 @@ minutes at tt.
 | amux_level | spice/amux_level.sp | 1.2 V to 3.3 V level shifter that wakes with its output low |
 | anode_mux | spice/anode_mux.sp | top level |
 | amux_sequencer | rtl/amux_sequencer.sv | one-hot scan with a two-cycle break before every channel |
+
+Around the circuits sit the channel model and the flow.
+
+| Part | Files | Contents |
+|---|---|---|
+| channel model | model/channel.py, model/fit.py, model/bench.py, benches/model_*.sp | each channel as G (x - Vos) + a3 x^3 with a settling constant and an input noise density, fitted to block runs (the array with its bus held at VM, amux_tia alone, a current step into both TIAs with the array on the bus, .noise of both) and held against the whole circuit |
+| long scan | model/scan.py | one second of eight tones through the model at dwell 14, per channel gain, SNDR, worst spur and crosstalk |
+| stock flow | flow/run_flow.sh, flow/config.mk, flow/constraint.sdc | the sequencer through ORFS on sg13g2_stdcell at 50 MHz, slow and fast Liberty corners, 5% derate, and the figures from OpenSTA on the routed netlist with its extracted parasitics |
+| gate netlist | flow/synth_sequencer.tcl, flow/gates_cdl.tcl | Yosys synthesis, then OpenROAD's write_cdl with the kit's CDL, for the supply bench |
+| measurements | model/measure.py | line fits, settling, gain, offset and matching, shared by the post scripts |
+
+The datasheet is doc/datasheet.md.
 
 ## Ports
 
@@ -139,10 +161,10 @@ idle netlists, so a change there reaches the layout and LVS.
 
 The picture was drawn by `make plots` from the GDS that `make gds` writes.
 
-## What is not built yet
+## What is still open
 
-The Python model with its long scan, the stock OpenROAD flow for the sequencer and the datasheet are still
-to come, together with the planted fault that moves a figure of the model. The TIA loop with a clamp
-conducting is still short of 60 degrees (see doc/failures.md). signoff/pending lists each of them, and
-every unmet row, with its reason. doc/design_review.rst holds the review findings and the cases
-that cover them, and doc/failures.md the design failures met so far.
+Every part of the specification is built. Two rows are still unmet and stand in signoff/pending, which CI
+prints, with their best figures. The TIA loop with a clamp conducting is short of 60 degrees (see
+doc/failures.md), and the stretch noise row is above 10 uVrms. The bias, the TIAs and the level shifters
+are not drawn yet. doc/design_review.rst holds the review findings and the cases that cover them, and
+doc/failures.md the design failures met so far.

@@ -8,9 +8,9 @@ is about 5 V/V at typical, so the 400 mV input span becomes a 2 V differential o
 sequencer on the 1.2 V core rail steps the channels, and level shifters carry its enables to the 3.3 V
 analog rail.
 
-Because the channel is a voltage-to-current converter, the bus node never swings. Switching channels
-only has to settle the TIAs, not a large switched capacitance, so a new channel settles to 0.1% in about
-110 ns at typical. An off channel is taken off the bus by switches in its tails and drains, and draws no
+Because the channel is a voltage-to-current converter, the bus stays at the TIAs' virtual ground.
+Switching channels only has to settle the TIA loops, not a large switched capacitance, so a new channel
+settles to 0.1% in 106 ns at typical (settling bench, extracted array). An off channel is taken off the bus by switches in its tails and drains, and draws no
 current.
 
 ## Block diagram
@@ -156,9 +156,9 @@ the ADC's hold, plus noise from the input-referred density e_w sqrt(1 + f_c / f)
 (`signoff sim signoff/anode_mux.toml model`, model/bench.py) fits every parameter to block
 simulations at the same corner. G_k, Vos_k and a3_k come from the array alone with its bus held at VM,
 times the transimpedance of amux_tia alone. tau_k is the single pole that gives the 0.1% settling time
-of a full-scale current step into the two TIAs with the array's bus on their inputs. The noise comes from
-.noise of the array and of the TIA. The bench then holds the model's gain against the whole circuit on
-transistors, which the fit never sees.
+of a full-scale current step into the two TIAs with the array's bus on their inputs, and is the same for
+every channel. The noise comes from .noise of channel 3 in the array and of amux_tia alone. The bench
+then holds the model's gain against the whole circuit on transistors, which the fit never sees.
 
 | Parameter | Unit | tt |
 |---|---|---|
