@@ -16,7 +16,9 @@ ven7 en7 0 0
 
 * With the default gmin the first point of a sweep on the extracted array came out 0.6 uA off on
 * the bus, while the same point reached from its neighbour did not.
-.options reltol=1e-6 vntol=1e-9 gmin=1e-15
+* KLU takes the searches from scratch in about 60% of the time, with the same results to 1 nV. Decks
+* with .noise must not use it.
+.options reltol=1e-6 vntol=1e-9 gmin=1e-15 klu
 
 * Under mismatch the DC point with a channel on was not always found from scratch, so the outputs
 * and VM start at mid-rail.

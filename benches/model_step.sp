@@ -21,7 +21,7 @@ xloadn outn 0 cap_cmim w=81.6u l=81.6u                  ; 10 pF, the ADC
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 1u
+tran 0.2n 0.75u
 let vout = v(outp) - v(outn)
 wrdata $inputdir/model_step.txt vout
 .endc

@@ -16,8 +16,8 @@ ven5 en5 0 0
 ven6 en6 0 0
 ven7 en7 0 0
 
-* tolerances and start as in the mismatch bench
-.options reltol=1e-6 vntol=1e-9 gmin=1e-15
+* tolerances, solver and start as in the mismatch bench
+.options reltol=1e-6 vntol=1e-9 gmin=1e-15 klu
 .nodeset v(vm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .control
 set wr_singlescale

@@ -41,16 +41,25 @@ def write_deck(name, work, header, netlist):
     return path
 
 
-def simulate(deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped with {result.returncode} on {deck.name} (see {log})")
-    for line in log.read_text(errors="replace").splitlines():
-        if ERROR_LINE.match(line):
-            raise BenchError(f"{deck.name}: {line.strip()} (see {log})")
+def simulate(decks):
+    """Runs the decks side by side, one ngspice thread each, and checks every log."""
+    runs = []
+    for deck in decks:
+        log = deck.with_suffix(".log")
+        with open(log, "w") as handle:
+            runs.append((deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=handle,
+                                                     stderr=subprocess.STDOUT)))
+    try:
+        for deck, log, process in runs:
+            if process.wait() != 0:
+                raise BenchError(f"ngspice stopped with {process.returncode} on {deck.name} (see {log})")
+            for line in log.read_text(errors="replace").splitlines():
+                if ERROR_LINE.match(line):
+                    raise BenchError(f"{deck.name}: {line.strip()} (see {log})")
+    finally:
+        for _, _, process in runs:
+            if process.poll() is None:
+                process.kill()
 
 
 def columns(path):
@@ -114,8 +123,8 @@ def report(work, corner, channels, transimpedance, rows, noise_uvrms):
 def main():
     env = environment()
     work = Path(env["SIGNOFF_DIR"])
-    for name in ("model_tia", "model_step", "model_noise", "model_array", "model_whole"):
-        simulate(write_deck(name, work, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    simulate([write_deck(name, work, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+              for name in ("model_whole", "model_step", "model_array", "model_tia", "model_noise")])
 
     channels, transimpedance, frequency, input_density = channel_parameters(work)
     save_parameters(work / "model_parameters.json", channels, env["SIGNOFF_CORNER"],

@@ -47,11 +47,12 @@ array_nonlinearity is the array alone, extracted.
 | supply_current | 2 mA | 1.257 mA | tt | met |
 | function_typical | 8 channels | 8 | tt | met |
 | function | 8 channels | 8 | every corner | met |
-| model_gain | 0.3% | not run | | unmet, the model is not built yet |
+| model_gain | 0.3% | 0.0015% | tt | met, model from block runs against the whole circuit (extracted) |
 | noise (stretch) | 10 uVrms | 14.2 uVrms | ss_hot | unmet (11.3 uVrms at tt), an estimate from .noise |
 | sequencer_bench | 0 failures | 0 | | met |
 | sequencer_reset | 0 unknown outputs | 0 | | met |
-| flow_routing, slack_slow, slack_fast | 0 | not run | | unmet, the flow is not built yet |
+| flow_routing | 0 violations | 0 | | met, stock ORFS flow |
+| slack_slow, slack_fast | 0 ns | 0.139 ns, 0.168 ns | slow, fast Liberty | met, hold of the run input, 5% derate |
 | enables_high (own row) | 0 | 0 | every corner | met |
 | settling_after_idle (own row) | 250 ns | 134 ns | ss_hot | met |
 | overload_recovery (own row) | 250 ns | 116 ns | ss_cold | met |
