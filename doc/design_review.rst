@@ -360,3 +360,40 @@ stands with the clamp state of the stability row in signoff/pending. The widest 
 ff_wcs_cold, gives a 2.64 V differential output span, which the outputs still cover linearly (0.104% FS).
 The level shifter's slow-ramp peak rises to 0.155 V only where leakage is highest (fast, hot), still
 below the 0.3 V row.
+
+Model, flow and run times
+-------------------------
+
+**Channel model.** The model bench fits each channel to block runs at the same corner: the array alone
+with its bus held at VM (transconductance, offset and cubic term), amux_tia alone (transimpedance and
+input noise current), a full-scale current step into both TIAs with the array on the bus (settling
+constant) and .noise of channel 3 into the held bus. It then runs the whole circuit with the extracted
+array and compares the slopes of the least-squares lines over +-200 mV. At tt the model reads 5.02964 V/V
+and the whole circuit 5.02957 V/V on every channel (0.0015%, signoff sim and the CI run). The model's
+input noise from 100 Hz to 10 kHz, integrated from the block runs, is 11.30 uVrms, where the noise bench
+on the whole circuit reads 11.34 uVrms at tt. The planted fault crosses channel 3's inputs at the top
+level, where the block runs do not see it. In a patched copy the bench read 200% for model_gain (signoff
+sim at tt), and the CI run's faults check catches it.
+
+**Gate netlist from OpenROAD.** The supply bench's netlist of the synthesized sequencer now comes from
+write_cdl with the kit's CDL (doc/failures.md has the supply pins and constants it first left open). The
+supply bench reads 1.2571 mA at tt with it, as with the netlist it replaces.
+
+**Stock flow.** flow/run_flow.sh takes the sequencer through ORFS at 50 MHz with slow and fast Liberty
+corners and a 5% derate. The routed block has no violation after detailed routing, and OpenSTA on the
+final netlist with the flow's extracted parasitics, one corner at a time, reads 0.139 ns (slow) and
+0.168 ns (fast). Both are hold checks of the run input against its 0.2 ns minimum input delay. Setup
+slack is 13.37 ns (slow) and 14.92 ns (fast).
+
+**Run times.** The CI run before these changes took 47 minutes, 295 CPU-minutes in the spec check alone, and
+the 32 mismatch runs took 132 of them. Every DC sweep on the whole circuit starts from scratch and needs
+dynamic gmin stepping, because the kit's PSP devices start their internal nodes at zero and the first
+Newton step runs away. Direct Newton did not converge with more iterations, with nodesets on every named
+node, or with source stepping, and one sweep over all channels was slower. KLU solves the same searches in
+about 60% of the time, with outputs equal to 1 nV at tt and ss_cold (mismatch sample 1, ngspice alone),
+so the DC benches of the whole circuit and the model use it. The transient runs that were tried with KLU were
+slower (settling at tt was stopped after 7 minutes against 4.5 without it, supply after 15.7 against
+13.4), so they keep the default solver. The stability bench takes every operating point from ngspice's
+transient start, which it already fell back to at tt, and sweeps from 100 kHz. Its phase margins moved by
+at most 0.06 degrees at tt and ss_cold. The settling bench failed with a 2 ns step limit (timestep too
+small at 5 us), so it keeps 1 ns.
