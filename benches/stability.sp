@@ -65,11 +65,6 @@ cloadn outn 0 10p
 * current run give T = (Tv Ti - 1)/(Tv + Ti + 2).
 set complete = 1
 
-* Every AC run searches its operating point from scratch. We take it from ngspice's transient
-* fallback alone, since the DC searches before it fail with a channel on at tt and take longer
-* than the fallback even where they succeed.
-optran 0 0 0 100n 10u 0
-
 let high = vddd_level
 set level = $&high
 foreach state 1 2 3 4

@@ -393,7 +393,7 @@ node, or with source stepping, and one sweep over all channels was slower. KLU s
 about 60% of the time, with outputs equal to 1 nV at tt and ss_cold (mismatch sample 1, ngspice alone),
 so the DC benches of the whole circuit and the model use it. The transient runs that were tried with KLU were
 slower (settling at tt was stopped after 7 minutes against 4.5 without it, supply after 15.7 against
-13.4), so they keep the default solver. The stability bench takes every operating point from ngspice's
-transient start, which it already fell back to at tt, and sweeps from 100 kHz. Its phase margins moved by
-at most 0.06 degrees at tt and ss_cold. The settling bench failed with a 2 ns step limit (timestep too
+13.4), so they keep the default solver. The stability bench sweeps from 100 kHz. Taking its operating points
+from ngspice's transient start alone lost the ff_hot run (doc/failures.md), so it keeps the full chain of
+searches. The settling bench failed with a 2 ns step limit (timestep too
 small at 5 us), so it keeps 1 ns.

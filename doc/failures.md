@@ -177,3 +177,15 @@ sg13g2_tiehi and sg13g2_tielo and buffers nets joined by assign. write_cdl also 
 alphabetical order, with VDD and VSS last, so the sequencer's instance line in benches/supply.sp follows
 that order and must be checked whenever the RTL's ports change. With the new netlist the supply bench
 reads 1.2571 mA at tt (signoff sim), where the old one read 1.257 mA.
+
+## Stability operating points from the transient start
+
+To save CI time, the stability bench first took every operating point from ngspice's transient start
+alone (optran with gmin and source stepping off), which it already fell back to at tt. At tt and ss_cold
+the phase margins moved by less than 0.1 degree, but the CI run then lost ff_hot, where the transient
+start stopped with "timestep too small" at node ibias, and ss_hot read 44.98 degrees with a clamp
+conducting where the DC search had given 45.35. With dynamic gmin stepping first and the transient start
+after it (optran 0 1 0), ff_hot and ss_hot came back (38.43 and 45.35 degrees, signoff sim), but at tt the
+transient start then failed after the failed search. The bench is back on ngspice's full chain of
+searches at every corner, which converged everywhere in the CI runs before, and keeps only the AC sweep
+from 100 kHz and the enable level read without an operating point.
