@@ -59,7 +59,8 @@ array_nonlinearity is the array alone, extracted.
 | idle_current (own row) | 40 to 65 uA | 51.0 to 52.6 uA | | met |
 
 DRC is clean and LVS matches (234 devices, 31 ports), and both planted layout and schematic faults of the
-array are caught by LVS. The verdict of signoff/amux_array.toml is SIGNOFF PASS and that of
+array are caught by LVS. The planted top-level fault, channel 3's inputs crossed where the top level wires
+the array, is caught by model_gain, and the planted logic fault by the sequencer bench. The verdict of signoff/amux_array.toml is SIGNOFF PASS and that of
 signoff/anode_mux.toml is SIGNOFF OPEN: every failed item is on the pending list (signoff/pending),
 which CI prints. The linearity bench reads a differential gain of 5.03 V/V at tt. The gain follows the
 transfer gates and Rf over process and temperature (4.14 V/V at ss_hot, 5.82 V/V at ss_cold), and
@@ -102,11 +103,13 @@ A few targets stay outside CI because they are long or write committed files:
 | `make plots` | doc/amux_array_layout.png from the GDS |
 | `make gds`, `make rules` | the array's GDS, and LU.b and the wide-metal spacing measured on it by layout/check_rules.py |
 
-Run times on this machine (8 cores): the whole CI took 44 min 0 s. The extracted array makes every
-whole-circuit run slower than on the schematic. In that run a mismatch sample took about 3 minutes (32 of
-them), the stability and settling benches 10 to 11 minutes a corner, the start-up bench 2.5 minutes, and
-the supply bench, which runs the synthesized sequencer on transistors over two slots at dwell 14, 18
-minutes at tt.
+Run times on this machine (8 cores): the whole CI took 32 min 47 s, which is above the 30 minutes that
+it aims at. The signoff run of signoff/anode_mux.toml took 30 min 10 s for its benches and 1 min 43 s for
+the planted faults. The benches used 190 CPU-minutes. The 32 mismatch runs took 54 of them (1.4 to 2
+minutes each), the stability runs 4 to 11 minutes a corner, the settling runs 6 to 10, and the supply
+bench, which runs the synthesized sequencer on transistors over two slots at dwell 14, 15.5 minutes at tt.
+In these runs signoff started the benches in the order of the rows in the locked limits, so the supply
+bench started 14.5 minutes in and ended the run (doc/failures.md, section CI over its 30-minute aim).
 
 ## Blocks
 

@@ -189,3 +189,16 @@ after it (optran 0 1 0), ff_hot and ss_hot came back (38.43 and 45.35 degrees, s
 transient start then failed after the failed search. The bench is back on ngspice's full chain of
 searches at every corner, which converged everywhere in the CI runs before, and keeps only the AC sweep
 from 100 kHz and the enable level read without an operating point.
+
+## CI over its 30-minute aim
+
+The first clean-clone CI run with the model and the flow took 47 minutes, and its benches used
+295 CPU-minutes, 132 of them in the 32 mismatch runs. Every DC sweep of the whole circuit starts from
+scratch and needs dynamic gmin stepping, because the kit's PSP devices start their internal nodes at zero
+and the first Newton step runs away. More Newton iterations, nodesets on every named node, spice3 gmin
+stepping, source stepping and one sweep over all channels were each no faster. KLU in the DC benches, the
+model bench's decks side by side, and the stability sweep from 100 kHz brought the benches down to
+190 CPU-minutes, and the last clean-clone run took 32 min 47 s. What is left is the supply bench (15.5
+minutes at tt). In these runs signoff started the benches in the order of the rows in the locked limits,
+so the supply bench started 14.5 minutes into the run and ended it. Taking the stability bench's operating points from the
+transient start alone would have freed its slots earlier, but it lost the ff_hot run (section above).
