@@ -103,7 +103,7 @@ bias, TIAs and level shifters on their schematics. The crossings are the corners
 |---|---|---|---|---|---|
 | Differential gain | slope of the least-squares line over +-200 mV | 5.03 V/V | 4.14 (ss_hot) to 5.82 V/V (ss_cold) | none | extracted, CI |
 | Gain over the crossings | | | 3.81 (ff_bcs_hot_lv) to 6.59 V/V (ff_wcs_cold) | none | schematic, `make crossings` |
-| Gain over temperature | tt, 3.3 V, -20 to 85 C | -0.32 %/K at 27 C | 5.89 V/V at -20 C, 4.20 V/V at 85 C | none | extracted, `make datasheet-plots` |
+| Gain over temperature | tt, 3.3 V, -20 to 85 C | -0.32 %/K on average | 5.89 V/V at -20 C, 4.20 V/V at 85 C | none | extracted, `make datasheet-plots` |
 | Gain over supply | tt, 27 C | | 4.80 V/V at 3.0 V, 5.24 V/V at 3.6 V | none | extracted, linearity at tt with --at vdd=3.0,3.6 |
 | Gain over input common mode | tt, common mode VM - 0.3 V and VM + 0.3 V | | 5.00 and 4.96 V/V | none | extracted, linearity at tt with --at cm=-0.3,0.3 |
 | Nonlinearity | peak deviation from the line, % of the output span | 0.069% FS | 0.078% FS (ss_cold) | 1% FS | extracted, CI |
@@ -111,14 +111,14 @@ bias, TIAs and level shifters on their schematics. The crossings are the corners
 | Gain mismatch, sigma | 16 mismatch samples, untrimmed | 0.137% | 0.137% (tt) | 1.5% (stretch 0.5%) | extracted, CI |
 | Input offset, sigma | same samples | 2.04 mV | 2.04 mV (tt) | 4 mV | extracted, CI |
 | Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 106 ns | 133 ns (ss_cold) | 250 ns | extracted, CI |
-| Settling after idle | first channel after 5 us with run low | | 134 ns (ss_hot) | 250 ns | extracted, CI |
-| Overload recovery to 0.1% | after a channel at 0.8 V differential | | 116 ns (ss_cold) | 250 ns | extracted, CI |
-| Crosstalk | full-scale step on an unselected channel, 250 ns after | | 0.00011% FS (ff_hot) | 0.1% FS | extracted, CI |
+| Settling after idle | first channel after 5 us with run low | 106 ns | 134 ns (ss_hot) | 250 ns | extracted, CI |
+| Overload recovery to 0.1% | after a channel at 0.8 V differential | 94 ns | 116 ns (ss_cold) | 250 ns | extracted, CI |
+| Crosstalk | full-scale step on an unselected channel, 250 ns after | 0.000098% FS | 0.00011% FS (ff_hot) | 0.1% FS | extracted, CI |
 | Input noise | 100 Hz to 10 kHz, .noise estimate | 11.3 uVrms | 14.2 uVrms (ss_hot) | 10 uVrms (stretch, unmet) | extracted, CI |
 | Supply current | 3.3 V and 1.2 V rails with the bench current, mean over two scan slots | 1.257 mA | | 2 mA at tt | extracted, CI |
-| Supply current, still | every enable low / one channel on | 1.278 / 1.226 mA | | none | extracted, CI (idle_supply) |
-| Start-up | both rails ramped from zero, VH, VL, VM and both outputs within 1% | | 8.43 us (ss_hot) | 20 us | extracted, CI |
-| TIA phase margin | channel on / every enable low | 71.1 / 69.0 deg at worst | 36.1 deg with a clamp conducting (ss_cold) | 60 deg (unmet with a clamp conducting) | extracted, CI |
+| Supply current, still | 3.3 V rail, every enable low / one channel on | 1.278 / 1.226 mA | | none | extracted, CI (idle_supply) |
+| Start-up | both rails ramped from zero, VH, VL, VM and both outputs within 1% | 7.45 us | 8.43 us (ss_hot) | 20 us | extracted, CI |
+| TIA phase margin | channel on / every enable low / a clamp conducting | 81.9 / 80.0 / 37.0 deg | 71.1 / 69.0 / 36.1 deg (ss_cold) | 60 deg (unmet with a clamp conducting) | extracted, CI |
 
 The gain follows the on-resistance of the transfer gates and Rf. It falls at hot, because the mobility
 falls, and rises with VDD, because the gates of the transfer gates sit at the rails. No row bounds the
