@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 TYPICAL_BENCHES := linearity mismatch settling crosstalk stability startup scan overload idle_supply noise supply sequencer
 
-.PHONY: all rtl gates gds rules plots datasheet-plots long-scan test pytest signoff pending typical crossings clean
+.PHONY: all rtl gates gds flow rules plots datasheet-plots long-scan test pytest signoff pending typical crossings clean
 
 all: rtl gates gds
 
@@ -24,7 +24,6 @@ build/rtl/amux_sequencer_gates.cdl: build/rtl/amux_sequencer_gates.v flow/gates_
 	openroad -exit -no_init -no_splash -log build/rtl/amux_sequencer_cdl.log flow/gates_cdl.tcl > /dev/null
 
 # the sequencer through the stock OpenROAD flow, outside all
-.PHONY: flow
 flow:
 	bash flow/run_flow.sh build/flow
 

@@ -19,11 +19,7 @@ def main():
     t, vout, en0, en1 = data["time"], data["vout"], data["en0"], data["en1"]
     half = 0.5 * float(os.environ["SIGNOFF_VDD"])
 
-    idle_edge = measure.edge_time(t, en0, half)
-    first_off = measure.edge_time(t, en0, half, after=idle_edge, rising=False)
-    up_edge = measure.edge_time(t, en1, half, after=first_off)
-    second_off = measure.edge_time(t, en1, half, after=up_edge, rising=False)
-    down_edge = measure.edge_time(t, en0, half, after=second_off)
+    idle_edge, first_off, up_edge, second_off, down_edge = measure.settling_bench_edges(t, en0, en1, half)
 
     idle_ns, idle_step = settle(t, vout, idle_edge, idle_edge - 1e-9, first_off - 10e-9)
     up_ns, up_step = settle(t, vout, up_edge, first_off - 1e-9, second_off - 10e-9)

@@ -64,7 +64,6 @@ cloadn outn 0 10p
 * Middlebrook's double injection, one loop at a time. Tv from the voltage run and Ti from the
 * current run give T = (Tv Ti - 1)/(Tv + Ti + 2).
 set complete = 1
-
 let high = vddd_level
 set level = $&high
 foreach state 1 2 3 4
@@ -83,7 +82,7 @@ foreach state 1 2 3 4
     alter vin3n dc = 0.4
   end
   set state_worst = 180
-  * 100 kHz lies on the old 1 kHz grid and decades below the 40 to 70 MHz crossing
+  * the sweep starts decades below the 40 to 70 MHz crossing
   foreach side p n
     alter @vprobe{$side}[acmag] = 1
     alter @iprobe{$side}[acmag] = 0

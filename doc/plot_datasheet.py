@@ -165,10 +165,8 @@ def line_fit(run):
     vin, vout = data["v-sweep"], data["vout"]
     if vin.min() > -0.2 + 1e-9 or vin.max() < 0.2 - 1e-9:
         raise DatasheetError(f"{run.path('linearity.txt')}: the sweep does not cover -200 to +200 mV")
-    gain, intercept = measure.fit_line(vin, vout)
-    span = abs(gain) * np.ptp(vin)
-    deviation = (vout - (gain * vin + intercept)) / span * 100
-    return vin, vout, gain, deviation
+    gain, _ = measure.fit_line(vin, vout)
+    return vin, vout, gain, measure.deviation_pct(vin, vout)
 
 
 def corner_runs(runs):
@@ -213,12 +211,7 @@ def plot_settling(runs):
             raise DatasheetError(f"{run.path('post.log')}: the bench printed no {name}")
 
     # the same edges and end points as benches/settling_post.py
-    half = 0.5 * run.vdd
-    idle_edge = measure.edge_time(t, en0, half)
-    first_off = measure.edge_time(t, en0, half, after=idle_edge, rising=False)
-    up_edge = measure.edge_time(t, en1, half, after=first_off)
-    second_off = measure.edge_time(t, en1, half, after=up_edge, rising=False)
-    down_edge = measure.edge_time(t, en0, half, after=second_off)
+    _, first_off, up_edge, second_off, down_edge = measure.settling_bench_edges(t, en0, en1, 0.5 * run.vdd)
     steps = [
         ("channel 0 to 1, rising", up_edge, first_off - 1e-9, second_off - 10e-9, printed["settle_rise_ns"], "tab:blue"),
         ("channel 1 to 0, falling", down_edge, second_off - 1e-9, t[-1], printed["settle_fall_ns"], "tab:red"),

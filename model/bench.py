@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.channel import CHANNELS, Channel, ModelError, save_parameters  # noqa: E402
-from model.fit import (fit_noise, fit_transconductance, fit_transimpedance, fitted_gain,  # noqa: E402
-                       integrated_noise, settling_constant)
-from model.measure import MeasureError, read_table  # noqa: E402
+from model.fit import (fit_noise, fit_transconductance, fit_transimpedance, integrated_noise,  # noqa: E402
+                       settling_constant)
+from model.measure import MeasureError, fit_line, read_table  # noqa: E402
 
 STEP_EDGE = 200.5e-9
 NOISE_CHANNEL = 3
@@ -102,8 +102,9 @@ def compare(work, channels):
     rows = []
     for index, channel in enumerate(channels):
         x, vout = columns(work / f"model_whole_{index}.txt")
-        circuit = fitted_gain(x, vout)
-        model = fitted_gain(x, channel.static(x))
+        # gains as the rows define them, the slopes of the least-squares lines
+        circuit = fit_line(x, vout)[0]
+        model = fit_line(x, channel.static(x))[0]
         rows.append((index, model, circuit, abs(model / circuit - 1) * 100))
     return rows
 

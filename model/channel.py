@@ -20,7 +20,7 @@ class Channel:
     The static transfer is y = G (x - Vos) + a3 x^3. A sample starts from the output held before
     and approaches the static value with the settling constant tau, so after the time t from the
     enable edge to the ADC's hold the error left is (previous - static) exp(-t / tau). The noise
-    referred to the input has a white floor and a 1/f corner.
+    referred to the input has the density noise_white sqrt(1 + noise_corner / f).
     """
 
     gain: float            # G, V/V
@@ -34,16 +34,13 @@ class Channel:
         x = np.asarray(x, float)
         return self.gain * (x - self.offset) + self.cubic * x ** 3
 
+    def residue(self, hold_time):
+        """Share of the previous output still left at the hold, exp(-t / tau)."""
+        return 0.0 if self.tau == 0 else math.exp(-hold_time / self.tau)
+
     def settle(self, previous, x, hold_time):
         target = self.static(x)
-        if self.tau == 0:
-            return target
-        return target + (np.asarray(previous, float) - target) * math.exp(-hold_time / self.tau)
-
-    def noise_density(self, frequency):
-        """Input-referred noise density in V/sqrt(Hz)."""
-        frequency = np.asarray(frequency, float)
-        return self.noise_white * np.sqrt(1 + self.noise_corner / frequency)
+        return target + (np.asarray(previous, float) - target) * self.residue(hold_time)
 
     def noise_bandwidth(self):
         """Noise bandwidth of a single pole with the settling constant, in Hz."""

@@ -66,9 +66,3 @@ def integrated_noise(frequency, density):
     frequency, density = np.asarray(frequency, float), np.asarray(density, float)
     power = density ** 2
     return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
-
-
-def fitted_gain(x, y):
-    """Gain as the rows define it, the slope of the least-squares line."""
-    slope, _ = fit_line(x, y)
-    return slope

@@ -51,15 +51,19 @@ def fit_line(x, y):
     return float(slope), float(intercept)
 
 
-def nonlinearity_pct(x, y):
-    """Peak deviation from the least-squares line, in % of the fitted output span."""
+def deviation_pct(x, y):
+    """Deviation of every point from the least-squares line, in % of the fitted output span."""
     x, y = _checked(x, y, 3)
     slope, intercept = fit_line(x, y)
     span = abs(slope) * np.ptp(x)
     if span == 0:
         raise MeasureError("the fitted line is flat")
-    residual = y - (slope * x + intercept)
-    return float(np.max(np.abs(residual)) / span * 100)
+    return (y - (slope * x + intercept)) / span * 100
+
+
+def nonlinearity_pct(x, y):
+    """Peak deviation from the least-squares line, in % of the fitted output span."""
+    return float(np.max(np.abs(deviation_pct(x, y))))
 
 
 def gain_offset(vin, vout):
@@ -79,6 +83,17 @@ def edge_time(t, v, level, after=0.0, rising=True):
             t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
             return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+
+
+def settling_bench_edges(t, en0, en1, half):
+    """Enable edges of the settling bench: channel 0 after idle, its fall, channel 1, its fall and
+    channel 0 again."""
+    idle_edge = edge_time(t, en0, half)
+    first_off = edge_time(t, en0, half, after=idle_edge, rising=False)
+    up_edge = edge_time(t, en1, half, after=first_off)
+    second_off = edge_time(t, en1, half, after=up_edge, rising=False)
+    down_edge = edge_time(t, en0, half, after=second_off)
+    return idle_edge, first_off, up_edge, second_off, down_edge
 
 
 def settling_time(t, v, start, final, initial, tolerance, stop=None):

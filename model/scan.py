@@ -113,7 +113,7 @@ def scan(channels, tones, frames, timing, rng=None):
             driven[:, index] += input_noise(rng, channel, frames, timing)
 
     targets = np.column_stack([channel.static(driven[:, index]) for index, channel in enumerate(channels)])
-    keep = np.array([0.0 if channel.tau == 0 else math.exp(-timing.hold / channel.tau) for channel in channels])
+    keep = [channel.residue(timing.hold) for channel in channels]
     outputs = np.empty_like(targets)
     previous = 0.0
     for frame in range(frames):
