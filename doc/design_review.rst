@@ -396,5 +396,5 @@ slower (settling at tt was stopped after 7 minutes against 4.5 without it, suppl
 13.4), so they keep the default solver. The stability bench sweeps from 100 kHz. Taking its operating points
 from ngspice's transient start alone lost the ff_hot run (doc/failures.md), so it keeps the full chain of
 searches. The settling bench failed with a 2 ns step limit (timestep too
-small at 5 us), so it keeps 1 ns. The last clean-clone CI run took 32 min 47 s, with the figures of the
+small at 5 us), so it keeps 1 ns. The last clean-clone CI run took 33 min 2 s, with the figures of the
 run before unchanged.

@@ -103,13 +103,13 @@ A few targets stay outside CI because they are long or write committed files:
 | `make plots` | doc/amux_array_layout.png from the GDS |
 | `make gds`, `make rules` | the array's GDS, and LU.b and the wide-metal spacing measured on it by layout/check_rules.py |
 
-Run times on this machine (8 cores): the whole CI took 32 min 47 s, which is above the 30 minutes that
-it aims at. The signoff run of signoff/anode_mux.toml took 30 min 10 s for its benches and 1 min 43 s for
-the planted faults. The benches used 190 CPU-minutes. The 32 mismatch runs took 54 of them (1.4 to 2
+Run times on this machine (8 cores): the whole CI took 33 min 2 s, which is above the 30 minutes that
+it aims at. The signoff run of signoff/anode_mux.toml took 30 min 13 s for its benches and 1 min 56 s for
+the planted faults. The benches used 189 CPU-minutes. The 32 mismatch runs took 55 of them (1.4 to 2
 minutes each), the stability runs 4 to 11 minutes a corner, the settling runs 6 to 10, and the supply
-bench, which runs the synthesized sequencer on transistors over two slots at dwell 14, 15.5 minutes at tt.
+bench, which runs the synthesized sequencer on transistors over two slots at dwell 14, 16 minutes at tt.
 In these runs signoff started the benches in the order of the rows in the locked limits, so the supply
-bench started 14.5 minutes in and ended the run (doc/failures.md, section CI over its 30-minute aim).
+bench started 14 minutes in and ended the run (doc/failures.md, section CI over its 30-minute aim).
 
 ## Blocks
 

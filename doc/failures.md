@@ -198,8 +198,8 @@ scratch and needs dynamic gmin stepping, because the kit's PSP devices start the
 and the first Newton step runs away. More Newton iterations, nodesets on every named node, spice3 gmin
 stepping, source stepping and one sweep over all channels were each no faster. KLU in the DC benches, the
 model bench's decks side by side, and the stability sweep from 100 kHz brought the benches down to
-190 CPU-minutes, and the last clean-clone run took 32 min 47 s. What is left is the supply bench (15.5
+189 CPU-minutes, and the last clean-clone run took 33 min 2 s. What is left is the supply bench (16
 minutes at tt). In these runs signoff started the benches in the order of the rows in the locked limits,
-so the supply bench started 14.5 minutes into the run and ended it. Taking the stability bench's operating points from the
+so the supply bench started 14 minutes into the run and ended it. Taking the stability bench's operating points from the
 transient start alone would have freed its slots earlier, but it lost the ff_hot run (section above). A
 2 ns step limit in the settling bench stopped with "timestep too small" at 5 us at tt, so it keeps 1 ns.
