@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
-TYPICAL_BENCHES := linearity mismatch settling crosstalk stability startup scan overload idle_supply noise supply sequencer
+BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/anode_mux.toml)
 
 .PHONY: all rtl gates gds flow rules plots datasheet-plots long-scan test pytest signoff pending typical crossings clean
 
@@ -65,9 +65,13 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# the whole mux at the typical corner, one bench after another
+# the whole mux at the typical corner, every bench of the configuration even after a miss
 typical: all
-	@for bench in $(TYPICAL_BENCHES); do signoff sim signoff/anode_mux.toml $$bench --corner tt || exit 1; done
+	@failed=""; for bench in $(BENCHES); do \
+	  signoff sim signoff/anode_mux.toml $$bench --corner tt --out build/typical/$$bench || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make typical: a row missed or a run failed in:$$failed"; exit 1; fi; \
+	echo "make typical: every bench ran and every row was met at tt"
 
 clean:
 	rm -rf build
