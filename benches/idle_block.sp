@@ -1,4 +1,4 @@
-amux_idle alone: IDLE delay after the last enable falls, and its current in both states
+amux_idle alone: IDLE edges after the last enable falls and after one rises, and its current in both states
 .include spice/amux_bias.sp
 
 vdd vdd 0 {vdd}
@@ -27,11 +27,10 @@ meas tran idd_idle avg i(vdd) from=2.5u to=3u
 meas tran idd_busy avg i(vdd) from=0.5u to=1u
 if fall_edge > 0.99u and idle_rise > fall_edge and idle_fall > 3u
   let idle_delay_ns = (idle_rise - fall_edge)*1e9
-  let gap_margin_ns = idle_delay_ns - 40
   let idle_off_ns = (idle_fall - 3.0005u)*1e9
   let block_idle_ua = -idd_idle*1e6
   let block_busy_ua = -idd_busy*1e6
-  print idle_delay_ns gap_margin_ns idle_off_ns block_idle_ua block_busy_ua
+  print idle_delay_ns idle_off_ns block_idle_ua block_busy_ua
 else
   echo "an IDLE edge was not found"
 end

@@ -31,10 +31,6 @@ ISLAND_GAP = 0.40        # Act.b is 0.21
 DEVICE_GAP = 0.60
 STUB = 0.30
 STUB_PITCH = 0.90
-TOP_VIA = 0.42           # TV1.a
-TOP_VIA_M5 = 0.10        # TV1.c
-TOP_VIA_TM1 = 0.42       # TV1.d
-TOP_METAL = 1.64         # TM1.a
 PSD_ENCLOSURE = 0.40     # pSD.i1, as the PCell draws it
 WELL_ENCLOSURE = 0.62    # NW.c1, NW.e1
 TGO_ENCLOSURE = 0.62
@@ -587,25 +583,11 @@ def idle(kit, plan, sizes):
     sheet.stub(x, low.reach_track("VDD", x), high.rail)
     sheet.stack(x, high.rail, 1, 4)
 
-    # the delay capacitor over the PMOS tails, its plate on VSS
-    cap = kit.cell("cmim", w=sizes["xcany"][0], l=sizes["xcany"][1])
-    cap_x, cap_y = stubs["VSS"] + 1.0, plan.rails_p[1] + 2.0
-    sheet.place(cap, cap_x, cap_y)
+    # the PMOS follower drains down to the ground lines
     x = stubs["VSS"]
-    plate = cap_y + sizes["xcany"][1] / 2
-    sheet.stub(x, plan.bus["VSS_LOW"], plate)
+    sheet.stub(x, plan.bus["VSS_LOW"], high.reach_track("VSS", x))
     sheet.square("v3", x, plan.bus["VSS_LOW"], VIA)
     sheet.square("v3", x, plan.bus["VSS_HIGH"], VIA)
-    high.reach_track("VSS", x)
-    sheet.box("m5", x - 0.3, plate - 0.3, cap_x, plate + 0.3)
-    sheet.square("v4", x, plate, VIA)
-    # top plate out on TopMetal1 to a Metal5 landing over the ANY stub
-    x = stubs["ANY"]
-    sheet.stub(x, high.track_y("ANY"), plate)
-    sheet.square("v4", x, plate, VIA)
-    sheet.square("m5", x, plate, TOP_VIA + 2 * TOP_VIA_M5)
-    sheet.square("tv1", x, plate, TOP_VIA)
-    sheet.box("tm1", x - TOP_VIA / 2 - TOP_VIA_TM1, plate - TOP_METAL / 2, cap_x + 1.0, plate + TOP_METAL / 2)
 
     low.draw_wires()
     high.draw_wires()

@@ -2,10 +2,10 @@
 .subckt amux_idle EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 VM VL VH VDD VSS
 
 * idle detect, a wired NOR of the enables
-* IDLE must stay low through the 40 ns gap of a scan. The pull-up is a copy of the PMOS tails, so
-* its current follows IBIAS rather than the process, and ANY reaches the inverter's threshold
-* about 170 ns after the last enable falls.
-xpu ANY VH VDD VDD sg13_hv_pmos w=6u l=8u              ; 6/160 of a 25 uA tail, about 0.94 uA
+* IDLE must rise as soon as the last enable falls, so that one tail set conducts at every moment
+* and the bias lines see each turn-off kick cancelled at once. The pull-up is a copy of the PMOS
+* tails, so its current follows IBIAS rather than the process.
+xpu ANY VH VDD VDD sg13_hv_pmos w=8u l=2u              ; 4/20 of a 25 uA tail, about 5 uA, ANY rises in about 10 ns
 xpd0 ANY EN0 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; fast fall when a channel turns on
 xpd1 ANY EN1 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; as xpd0
 xpd2 ANY EN2 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; as xpd0
@@ -14,8 +14,7 @@ xpd4 ANY EN4 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; as xpd0
 xpd5 ANY EN5 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; as xpd0
 xpd6 ANY EN6 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; as xpd0
 xpd7 ANY EN7 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; as xpd0
-xcany ANY VSS cap_cmim w=8u l=8u                       ; 96 fF, with xpu sets the delay
-xi1n IDLEB ANY VSS VSS sg13_hv_nmos w=1u l=0.45u       ; squares up the slow edge
+xi1n IDLEB ANY VSS VSS sg13_hv_nmos w=1u l=0.45u       ; squares up the ratioed edge
 xi1p IDLEB ANY VDD VDD sg13_hv_pmos w=2.5u l=0.45u     ; as xi1n
 xi2n IDLE IDLEB VSS VSS sg13_hv_nmos w=1u l=0.45u      ; drives the NMOS switch gates
 xi2p IDLE IDLEB VDD VDD sg13_hv_pmos w=2.5u l=0.45u    ; as xi2n
