@@ -85,6 +85,15 @@ def edge_time(t, v, level, after=0.0, rising=True):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
 
 
+def edge_times(t, v, level, rising=True):
+    """Every crossing of level in the given direction, interpolated, in time order."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    above = v > level if rising else v < level
+    index = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def settling_bench_edges(t, en0, en1, half):
     """Enable edges of the settling bench: channel 0 after idle, its fall, channel 1, its fall and
     channel 0 again."""

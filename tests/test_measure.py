@@ -130,6 +130,17 @@ def test_edge_time():
         measure.edge_time(t, v, 1.65, rising=False)
 
 
+
+def test_edge_times_every_crossing():
+    sample = np.arange(101)
+    t = sample * 1e-9
+    v = np.where((sample // 20) % 2 == 1, 3.3, 0.0)
+    rising = measure.edge_times(t, v, 1.65)
+    falling = measure.edge_times(t, v, 1.65, rising=False)
+    assert rising == pytest.approx([19.5e-9, 59.5e-9, 99.5e-9])
+    assert falling == pytest.approx([39.5e-9, 79.5e-9])
+    assert len(measure.edge_times(t, np.zeros_like(t), 1.65)) == 0
+
 # matching estimators
 
 def test_gain_sigma_known():

@@ -151,3 +151,87 @@ def test_crosstalk_post_known(tmp_path):
     assert values["error_rise_pct"] == pytest.approx(0.1)
     assert values["error_fall_pct"] == pytest.approx(0.15)
     assert values["error_pct"] == pytest.approx(0.15)
+
+
+# restart, from a synthetic scan that follows the deck's schedule
+
+RESTART_SLOTS = [(0, 80, 280), (1, 320, 480), (0, 540, 1380), (1, 1420, 1580), (0, 1700, 2540),
+                 (1, 2580, 2740), (0, 3020, 3860), (1, 3900, 4060), (0, 4700, 5540), (1, 5580, 5740),
+                 (0, 7780, 8620), (1, 8660, 8860), (0, 9860, 10700), (1, 10740, 10980), (0, 11180, None)]
+
+
+def restart_waveform(taus, slots=RESTART_SLOTS):
+    """Channel 0 at +1 V and channel 1 at -1 V, with taus[k] for the k-th channel 0 slot after the first."""
+    t = np.arange(0, 13430.5, 1.0) * 1e-9
+    enables = {0: np.zeros_like(t), 1: np.zeros_like(t)}
+    events = []
+    channel0_count = 0
+    for channel, on, off in slots:
+        end = t[-1] + 1e-9 if off is None else off * 1e-9
+        enables[channel][(t >= on * 1e-9) & (t < end)] = 3.3
+        if channel == 0:
+            tau = 10e-9 if channel0_count == 0 else taus[channel0_count - 1]
+            channel0_count += 1
+        else:
+            tau = 10e-9
+        events.append((on * 1e-9, 1.0 if channel == 0 else -1.0, tau))
+        if off is not None:
+            events.append((off * 1e-9, 0.0, 40e-9))
+    vout = np.zeros_like(t)
+    for index, (start, level, tau) in enumerate(events):
+        stop = events[index + 1][0] if index + 1 < len(events) else t[-1] + 1e-9
+        segment = (t >= start) & (t < stop)
+        begin = vout[t < start][-1]
+        vout[segment] = level + (begin - level) * np.exp(-(t[segment] - start) / tau)
+    return {"time": t, "vout": vout, "en0": enables[0], "en1": enables[1]}
+
+
+def test_restart_post_known(tmp_path):
+    taus = [16e-9] * 7
+    taus[2] = 30e-9
+    write_table(tmp_path / "restart.txt", restart_waveform(taus))
+    result = run_post("restart_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["restart_ns"] == pytest.approx(30 * math.log(1000), rel=0.02)
+    assert values["restart_240ns_ns"] == pytest.approx(values["restart_ns"])
+    for name in ("restart_20ns_ns", "restart_80ns_ns", "restart_600ns_ns", "restart_2us_ns", "empty_mask_ns",
+                 "settle_10mhz_ns"):
+        assert values[name] == pytest.approx(16 * math.log(1000), rel=0.02)
+    assert values["step_v"] == pytest.approx(1 + math.exp(-200 / 40), rel=1e-3)
+
+
+def test_restart_post_empty_mask_is_the_worst(tmp_path):
+    taus = [16e-9] * 7
+    taus[5] = 40e-9
+    write_table(tmp_path / "restart.txt", restart_waveform(taus))
+    values = figures(run_post("restart_post", tmp_path).stdout)
+    assert values["restart_ns"] == pytest.approx(40 * math.log(1000), rel=0.02)
+
+
+def test_restart_post_missing_edge(tmp_path):
+    slots = [slot for slot in RESTART_SLOTS if slot[1] != 4700]
+    write_table(tmp_path / "restart.txt", restart_waveform([16e-9] * 6, slots))
+    result = run_post("restart_post", tmp_path)
+    assert result.returncode != 0
+    assert "MeasureError" in result.stderr
+    assert "restart_ns" not in result.stdout
+
+
+def test_restart_post_clock_not_slowed(tmp_path):
+    slots = RESTART_SLOTS[:-2] + [(1, 10740, 10940), (0, 10980, None)]
+    write_table(tmp_path / "restart.txt", restart_waveform([16e-9] * 7, slots))
+    result = run_post("restart_post", tmp_path)
+    assert result.returncode != 0
+    assert "settle_10mhz" in result.stderr
+    assert "settle_10mhz_ns" not in result.stdout
+
+
+def test_restart_post_never_settles(tmp_path):
+    taus = [16e-9] * 7
+    taus[4] = 200e-9
+    write_table(tmp_path / "restart.txt", restart_waveform(taus))
+    result = run_post("restart_post", tmp_path)
+    assert result.returncode != 0
+    assert "restart_2us" in result.stderr
+    assert " = " not in result.stdout
