@@ -58,11 +58,15 @@ cloadn outn 0 10p
 .csparam vddd_level = {vddd}
 
 .control
-* states of use
-* 1: channel 3 on at zero input. 2: every enable low, as in each gap of a scan.
-* 3 and 4: channel 3 overloaded at +0.8 V and -0.8 V, so one clamp of each TIA conducts.
+* states of use, each with the loop closed
+* 1: channel 3 on at zero input. 2 and 3: channel 3 at positive and negative full scale, 0.2 V
+* differential, 0.1 V on each input leg. 4: every enable low, as in each gap of a scan.
 * Middlebrook's double injection, one loop at a time. Tv from the voltage run and Ti from the
 * current run give T = (Tv Ti - 1)/(Tv + Ti + 2).
+* With a channel on the DC solver fails after minutes of gmin and source stepping, so every state
+* goes straight to a 10 us transient from zero, 10 ns steps, for its operating point.
+optran 0 0 0 10n 10u 0
+
 set complete = 1
 let high = vddd_level
 set level = $&high
@@ -71,18 +75,18 @@ foreach state 1 2 3 4
   alter vin3p dc = 0
   alter vin3n dc = 0
   if $state = 2
-    alter ven3 dc = 0
+    alter vin3p dc = 0.1
+    alter vin3n dc = -0.1
   end
   if $state = 3
-    alter vin3p dc = 0.4
-    alter vin3n dc = -0.4
+    alter vin3p dc = -0.1
+    alter vin3n dc = 0.1
   end
   if $state = 4
-    alter vin3p dc = -0.4
-    alter vin3n dc = 0.4
+    alter ven3 dc = 0
   end
   set state_worst = 180
-  * the sweep starts decades below the 40 to 70 MHz crossing
+  * the sweep starts decades below the 20 to 70 MHz crossing
   foreach side p n
     alter @vprobe{$side}[acmag] = 1
     alter @iprobe{$side}[acmag] = 0
@@ -108,8 +112,8 @@ foreach state 1 2 3 4
     if unity > 0
       meas ac crossing_phase find phase at=unity
     end
-    * The unwrapped phase can start a turn away in the clamp states, so the margin is folded
-    * into -180 to 180 degrees.
+    * The margin is folded into -180 to 180 degrees, so that an unwrapped phase that starts a turn
+    * away still reads right.
     if unity > 0 and crossing_phase < 1e5
       let margin = 180 + crossing_phase
       let turns = floor((margin + 180)/360)
@@ -130,12 +134,12 @@ end
 
 if $complete > 0
   let pm_on_deg = $worst_1
-  let pm_off_deg = $worst_2
-  let pm_clamp_deg = min($worst_3, $worst_4)
+  let pm_full_deg = min($worst_2, $worst_3)
+  let pm_off_deg = $worst_4
   let unity_p_mhz = $unity_p
   let unity_n_mhz = $unity_n
-  let phase_margin_deg = min(min(pm_on_deg, pm_off_deg), pm_clamp_deg)
-  print pm_on_deg pm_off_deg pm_clamp_deg unity_p_mhz unity_n_mhz phase_margin_deg
+  let phase_margin_deg = min(min(pm_on_deg, pm_full_deg), pm_off_deg)
+  print pm_on_deg pm_full_deg pm_off_deg unity_p_mhz unity_n_mhz phase_margin_deg
 else
   echo loop gain crossing not found
 end

@@ -1,4 +1,4 @@
-* amux_tia loop gain, Tian probe between OUT and FB, Cbus 0.5 pF and 0.8 pF, also with a clamp conducting
+* amux_tia loop gain, Tian probe between OUT and FB, with the extracted array's bus and twice it, at zero and full-scale bus current
 
 .options method=gear reltol=1e-4
 
@@ -11,28 +11,32 @@ iht vht 0 10u
 xrefn vlt vlt 0 0 sg13_hv_nmos w=5u l=2u               ; bias block reference
 ilt vddref vlt 10u
 
-* Cbus 0.5 pF
+* Bus loads. The extracted array presents 0.164 pF with every enable low and 0.193 pF with a
+* channel on (an AC probe on IOP at 1 to 21 MHz, tt). The light bus is the lighter of the two, the
+* heavy bus twice the heavier.
+
+* light bus, 0.16 pF
 xlight inlight fblight outlight vm vht vlt vdd 0 amux_tia
 vprobelight fblight outlight dc 0 ac 1
 iprobelight 0 fblight dc 0 ac 0
 ibiaslight 0 inlight dc 0
-xbuslight inlight 0 cap_cmim w=18.26u l=18.26u         ; 0.5 pF
+xbuslight inlight 0 cap_cmim w=10.3u l=10.3u           ; 0.16 pF
 xloadlight outlight 0 cap_cmim w=81.6u l=81.6u         ; 10 pF
 
-* Cbus 0.8 pF
+* heavy bus, 0.39 pF
 xheavy inheavy fbheavy outheavy vm vht vlt vdd 0 amux_tia
 vprobeheavy fbheavy outheavy dc 0 ac 1
 iprobeheavy 0 fbheavy dc 0 ac 0
 ibiasheavy 0 inheavy dc 0
-xbusheavy inheavy 0 cap_cmim w=23.1u l=23.1u           ; 0.8 pF
+xbusheavy inheavy 0 cap_cmim w=16.1u l=16.1u           ; 0.39 pF
 xloadheavy outheavy 0 cap_cmim w=81.6u l=81.6u         ; 10 pF
 
 .control
-* The first pass is normal operation. The two others hold 50 uA of overload on the bus, so one
-* clamp conducts and the loop is checked in that state too.
+* The first pass is at zero bus current, the two others at full scale either way (12.5 uA, the
+* bus current of a 0.2 V differential input), the states in which the loop stays closed.
 set complete = 1
-set overload_worst = 180
-foreach bias 0 50u -50u
+set full_worst = 180
+foreach bias 0 12.5u -12.5u
   alter @ibiaslight[dc] = $bias
   alter @ibiasheavy[dc] = $bias
 
@@ -92,18 +96,13 @@ foreach bias 0 50u -50u
       let pm_heavy_deg = margin_heavy
       let unity_light_mhz = ulight/1e6
       let unity_heavy_mhz = uheavy/1e6
-      let phase_margin_deg = pm_heavy_deg
-      let unity_gain_mhz = unity_heavy_mhz
-      if pm_light_deg < pm_heavy_deg
-        let phase_margin_deg = pm_light_deg
-        let unity_gain_mhz = unity_light_mhz
-      end
       print dc_gain_db pm_light_deg pm_heavy_deg unity_light_mhz unity_heavy_mhz
-      print phase_margin_deg unity_gain_mhz
+      let zero_worst = min(margin_light, margin_heavy)
+      set zero_worst = "$&zero_worst"
     else
       let worst = min(margin_light, margin_heavy)
-      if worst < $overload_worst
-        set overload_worst = "$&worst"
+      if worst < $full_worst
+        set full_worst = "$&worst"
       end
     end
   else
@@ -112,8 +111,11 @@ foreach bias 0 50u -50u
 end
 
 if $complete > 0
-  let overload_margin_deg = $overload_worst
-  print overload_margin_deg
+  * each ac run opens a new plot, so the margins are carried in variables
+  let pm_zero_deg = $zero_worst
+  let pm_full_deg = $full_worst
+  let phase_margin_deg = min(pm_zero_deg, pm_full_deg)
+  print pm_zero_deg pm_full_deg phase_margin_deg
 else
   echo "loop gain crossing not found"
 end

@@ -1,4 +1,4 @@
-* amux_tia full-scale steps, overload recovery, supply current and clamp leakage error
+* amux_tia full-scale steps, overload recovery, supply current and error at the edges of the range
 
 .options method=gear reltol=1e-4
 
@@ -22,9 +22,9 @@ iin 0 in dc -12.5u pwl(0 -12.5u 1u -12.5u 1.001u 12.5u 2u 12.5u 2.001u -12.5u
 + 3u -12.5u 3.001u 50u 4u 50u 4.001u 0 5u 0 5.001u -50u 6u -50u 6.001u 0 7u 0)
 
 .control
-* clamp leakage error
+* error at the edges of the range
 * The line through +-6.25 uA is taken as ideal, and the deviation with 0.75 V across Rf is the error
-* that clamp leakage adds at the edges of the linear range.
+* at the edges of the linear range.
 dc iin -6.25u 6.25u 6.25u
 let vout = v(out)
 let slope = (vout[2] - vout[0])/12.5u
@@ -40,8 +40,8 @@ op
 setplot dc1
 let errpos = op1.v(out) - (vmid + slope*ifull)
 let errneg = op2.v(out) - (vmid + slope*ineg)
-let clamp_error_uv = 1e6*max(abs(errneg), abs(errpos))
-print rf_kohm clamp_error_uv
+let edge_error_uv = 1e6*max(abs(errneg), abs(errpos))
+print rf_kohm edge_error_uv
 alter iin dc = -12.5u
 
 tran 0.5n 7u
@@ -93,8 +93,8 @@ if tup > 0 and tdown > 0 and tlow > 0 and thigh > 0 and idd_mean > 0 and peaklow
   let settle_down_ns = (tdown - 2.0005u)*1e9
   let settle_ns = max(settle_up_ns, settle_down_ns)
   let swing_v = abs(swing)
-  let out_clamp_low_v = vlow
-  let out_clamp_high_v = vhigh
+  let out_overload_low_v = vlow
+  let out_overload_high_v = vhigh
   let out_peak_low_v = peaklow
   let out_peak_high_v = peakhigh
   let recover_low_ns = (tlow - 4.0005u)*1e9
@@ -102,7 +102,7 @@ if tup > 0 and tdown > 0 and tlow > 0 and thigh > 0 and idd_mean > 0 and peaklow
   let overload_settle_ns = max(recover_low_ns, recover_high_ns)
   let idd_ua = idd_mean*1e6
   print settle_up_ns settle_down_ns settle_ns swing_v
-  print out_clamp_low_v out_clamp_high_v out_peak_low_v out_peak_high_v
+  print out_overload_low_v out_overload_high_v out_peak_low_v out_peak_high_v
   print recover_low_ns recover_high_ns overload_settle_ns
   print idd_ua
 else

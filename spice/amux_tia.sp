@@ -1,4 +1,4 @@
-* amux_tia: bus transimpedance amplifier, two-stage Miller op-amp with Rf/Cf feedback and output clamps
+* amux_tia: bus transimpedance amplifier, two-stage Miller op-amp with Rf/Cf feedback
 
 .subckt amux_tia IN FB OUT VM VHT VLT VDD VSS
 
@@ -10,13 +10,13 @@ xld1 d1 d1 VSS VSS sg13_hv_nmos w=20u l=0.5u             ; 1/11 of xdrv at 1/11 
 xld2 x1 d1 VSS VSS sg13_hv_nmos w=20u l=0.5u             ; matches xld1
 
 * output stage
-xsrc OUT VHT VDD VDD sg13_hv_pmos w=40u l=2u m=11        ; 44x the VHT reference, 440 uA
+xsrc OUT VHT VDD VDD sg13_hv_pmos w=40u l=2u m=11        ; 44x the VHT reference, 440 uA, pulls OUT off VSS after overload
 xdrv OUT x1 VSS VSS sg13_hv_nmos w=220u l=0.5u           ; gm near 5.5 mS, short for a small x1 capacitance
 
 * Miller compensation
 * Rz is well above the value that cancels the output pole. The zero then lands below that pole and
 * adds the phase lead that the Rf/Cbus feedback pole takes away. Cc is large and gm1 high to keep
-* Rz low, so the pole at x1 stays far out when a clamp conducts and the loop crosses at 40 to 50 MHz.
+* Rz low, so the pole at x1 stays far out and the loop crosses at 40 to 70 MHz.
 xrz x1 zc VSS rppd w=2u l=38u b=0                        ; 5 kOhm
 xcc zc OUT cap_cmim w=28u l=28u                          ; 1.2 pF, with Rz sets the loop crossover
 
@@ -29,22 +29,9 @@ xcin IN VSS cap_cmim w=11.5u l=11.5u                     ; 0.2 pF
 xrf FB IN VSS rppd w=1u l=155.5u b=0                     ; 40 kOhm
 xcf FB IN cap_cmim w=16.3u l=16.3u                       ; 0.4 pF
 
-* low clamp
-* The gate bias is a replica of the clamp device sitting on 0.5 V of rppd, so the clamp opens when
-* OUT falls to about 0.5 V above VSS whatever the process and temperature.
-* A bare clamp would close the loop with a feedback factor near one, and the amplifier oscillates
-* in overload. The source resistor limits the clamp's transconductance to keep it stable.
-xbiasn gn VHT VDD VDD sg13_hv_pmos w=5u l=2u             ; half the VHT reference, 5 uA
-xrepn gn gn sn VSS sg13_hv_nmos w=20u l=1u               ; weak inversion at 5 uA
-xresn sn VSS VSS rppd w=0.5u l=190u b=0                  ; 98 kOhm, 0.5 V at 5 uA
-xclampn IN gn srcn VSS sg13_hv_nmos w=40u l=1u           ; 2x the replica
-xdegn srcn FB VSS rppd w=1u l=20u b=0                    ; 5.2 kOhm, overload phase margin near 35 deg
-
-* high clamp
-xbiasp gp VLT VSS VSS sg13_hv_nmos w=2.5u l=2u           ; half the VLT reference, 5 uA
-xrepp gp gp sp VDD sg13_hv_pmos w=60u l=1u               ; weak inversion at 5 uA
-xresp VDD sp VSS rppd w=0.5u l=190u b=0                  ; 98 kOhm, 0.5 V at 5 uA
-xclampp IN gp srcp VDD sg13_hv_pmos w=120u l=1u          ; 2x the replica
-xdegp srcp FB VSS rppd w=1u l=20u b=0                    ; 5.2 kOhm, as xdegn
+* reference decoupling
+* In overload the first stage swings x1 and the tail by 1 to 2.6 V, and xin2's gate carries that charge
+* into VM. This local cap holds the kick to a few mV, well below what the next channel can see.
+xcvm VM VSS cap_cmim w=40.8u l=40.8u                     ; 2.5 pF
 
 .ends amux_tia
