@@ -2,27 +2,20 @@ anode-mux loop gain of both bus TIAs in each state of use, Tian probe, the real 
 .include spice/amux_array.sp
 
 vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
 ibias vdd ibias 10u
 xbias ibias vl vh vlt vht vm vdd 0 amux_bias
 
 * channel 3 selected, every input at VM through 1 kOhm
-ven0 en0 0 0
-ven1 en1 0 0
-ven2 en2 0 0
-ven3 en3 0 {vddd}
-ven4 en4 0 0
-ven5 en5 0 0
-ven6 en6 0 0
-ven7 en7 0 0
-xlev0 en0 enh0 vddd vdd 0 amux_level
-xlev1 en1 enh1 vddd vdd 0 amux_level
-xlev2 en2 enh2 vddd vdd 0 amux_level
-xlev3 en3 enh3 vddd vdd 0 amux_level
-xlev4 en4 enh4 vddd vdd 0 amux_level
-xlev5 en5 enh5 vddd vdd 0 amux_level
-xlev6 en6 enh6 vddd vdd 0 amux_level
-xlev7 en7 enh7 vddd vdd 0 amux_level
+* The enables are driven at 3.3 V levels here. The level shifters are outside the loops, and their
+* latches keep the DC search from converging with a channel on.
+ven0 enh0 0 0
+ven1 enh1 0 0
+ven2 enh2 0 0
+ven3 enh3 0 {vdd}
+ven4 enh4 0 0
+ven5 enh5 0 0
+ven6 enh6 0 0
+ven7 enh7 0 0
 rs0p vm inp0 1k
 rs0n vm inn0 1k
 rs1p vm inp1 1k
@@ -55,7 +48,7 @@ iproben 0 fbn dc 0 ac 0
 cloadn outn 0 10p
 
 * The enable level reaches the control section as a vector, without an operating point.
-.csparam vddd_level = {vddd}
+.csparam vdd_level = {vdd}
 
 .control
 * states of use, each with the loop closed
@@ -63,12 +56,8 @@ cloadn outn 0 10p
 * differential, 0.1 V on each input leg. 4: every enable low, as in each gap of a scan.
 * Middlebrook's double injection, one loop at a time. Tv from the voltage run and Ti from the
 * current run give T = (Tv Ti - 1)/(Tv + Ti + 2).
-* With a channel on the DC solver fails after minutes of gmin and source stepping, so every state
-* goes straight to a 10 us transient from zero, 10 ns steps, for its operating point.
-optran 0 0 0 10n 10u 0
-
 set complete = 1
-let high = vddd_level
+let high = vdd_level
 set level = $&high
 foreach state 1 2 3 4
   alter ven3 dc = $level

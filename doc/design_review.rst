@@ -305,12 +305,12 @@ ff_wcs_cold). ss_cold is the locked corner, for reference.
      - 0.078
      - 0.104
    * - IDLE delay after the last enable, ns
-     - 180
-     - 213
-     - 157
-     - 185
-     - 152
-     - 177
+     - 5.0
+     - 6.0
+     - 5.3
+     - 5.3
+     - 5.0
+     - 5.0
    * - level shifter rise / fall delay, ns
      - 0.70 / 2.22
      - 0.75 / 1.95
@@ -325,27 +325,27 @@ ff_wcs_cold). ss_cold is the locked corner, for reference.
      - 0.022 / 0.016
      - 0.030 / 0.022
      - 0.018 / 0.012
-   * - TIA phase margin, normal / clamp conducting, deg
-     - 90.1 / 41.3
-     - 90.4 / 43.6
-     - 73.0 / 30.8
-     - 90.9 / 40.7
-     - 78.4 / 34.1
-     - 91.5 / 40.5
-   * - TIA step settling / overload recovery, ns
-     - 134 / 159
-     - 134 / 169
-     - 132 / 128
-     - 133 / 157
-     - 122 / 121
-     - 133 / 157
+   * - TIA phase margin, zero / full-scale bus current, deg
+     - 67.1 / 67.1
+     - 66.8 / 66.8
+     - 79.4 / 79.1
+     - 64.9 / 64.9
+     - 76.0 / 75.8
+     - 63.3 / 63.3
+   * - TIA step settling / recovery from 50 uA for 1 us, ns
+     - 133 / 250
+     - 133 / 258
+     - 126 / 216
+     - 133 / 248
+     - 115 / 208
+     - 133 / 251
    * - TIA current, uA
-     - 527
-     - 528
-     - 528
-     - 527
-     - 527
-     - 527
+     - 516
+     - 517
+     - 518
+     - 516
+     - 517
+     - 516
    * - whole-mux nonlinearity, % FS, and gain, V/V
      - 0.078, 5.82
      - 0.086, 6.28
@@ -354,9 +354,12 @@ ff_wcs_cold). ss_cold is the locked corner, for reference.
      - 0.078, 4.77
      - 0.104, 6.59
 
-Every block works at every crossing, and every row of benches/blocks.toml is met there except
-tia_overload_margin, which misses at every corner and crossing (30.8 degrees worst, at ff_bcs_hot_lv) and
-stands with the clamp state of the stability row in signoff/pending. The widest gain, 6.59 V/V at
+Every block works at every crossing, and every row of benches/blocks.toml is met there. The idle set,
+tia_loop and tia_step rows were run again on the TIA without clamps and the idle set without its delay,
+the other rows come from the run before those changes, which did not touch their blocks. The TIA alone
+recovers from 50 uA forced into its input in 208 to 258 ns. That current source drives IN to a rail,
+where an overloaded channel on the bus runs out of headroom near 0.6 V from VM, and the whole circuit
+recovers in 129 ns at ss_cold (overload bench). The widest gain, 6.59 V/V at
 ff_wcs_cold, gives a 2.64 V differential output span, which the outputs still cover linearly (0.104% FS).
 The level shifter's slow-ramp peak rises to 0.155 V only where leakage is highest (fast, hot), still
 below the 0.3 V row.

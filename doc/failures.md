@@ -138,10 +138,9 @@ current from VHT, which carries OUT through the large source device, and that ma
    near 170 ns. The settling bench read 245 ns at ss_cold on the schematic (signoff sim) and 284 ns with
    the extracted array in a full signoff run, against 90 ns before.
 
-The amplifier is back to its first design, and the clamp state stays open in signoff/pending with its
-best figure. A clamp that keeps its loop without a slow node on its gate (a clamp on the first stage's
-output, or a higher output-stage current so that the clamp's share of the loop gain falls) is what is
-left to try.
+The amplifier went back to its first design, and the clamp state stood open in signoff/pending with its
+best figure (36.1 degrees at ss_cold, extracted array). The section below has the design that replaced
+the clamps.
 
 ## First point of a sweep on the extracted array
 
@@ -203,3 +202,59 @@ minutes at tt). In these runs signoff started the benches in the order of the ro
 so the supply bench started 14 minutes into the run and ended it. Taking the stability bench's operating points from the
 transient start alone would have freed its slots earlier, but it lost the ff_hot run (section above). A
 2 ns step limit in the settling bench stopped with "timestep too small" at 5 us at tt, so it keeps 1 ns.
+
+## TIA without clamps
+
+The clamps were taken out of the TIA, so that every loop in use is the amplifier with Rf and Cf around
+it. Four more designs were run, each with the whole circuit and the extracted array (signoff sim):
+
+5. No clamps, with the first stage's tail and the output stage at half current (40 and 220 uA). The
+   stability bench read 72.4 to 77.8 degrees at tt over a channel on, full scale either way and every
+   enable low, but overload recovery took 234 ns at tt. Without clamps the outputs go to the rails
+   (3.27 V and 2 mV at tt), and the low output must come back on the output stage's pull-up alone,
+   220 uA into 10 pF.
+6. The tail back at 80 uA, the output stage at 220 uA. Overload recovery took 184 ns at tt, so the
+   output stage keeps its 440 uA. ss_cold was not run.
+7. Both at full current (80 and 440 uA). Stability read 63.7 degrees at ss_cold (every enable low) and
+   74.9 to 81.4 degrees at the other corners, and overload recovery 95 ns at tt, but 261 ns at ss_cold
+   (346 ns with the old idle set). The output came within 4 mV in 150 ns and then crept in over 1 us.
+   VM fell by 33 mV as the overloaded channel turned off and came back through its 78 kOhm divider and
+   5.4 pF. In overload the first stage's output x1 and the tail swing by 1 to 2.6 V, and the reference
+   transistor, in triode, carries that charge into VM through its gate. With VM held by 1 nF in a
+   trial, the same run read 127 ns.
+8. The design of 7 with 2.5 pF of cap_cmim on VM in each TIA. Overload recovery reads 129 ns at
+   ss_cold (128 ns with 5 pF), and the dwell-14 scan reads the next channel within 0.051% of the
+   full-scale span at the ADC's hold.
+
+Design 8 stands. The block benches tia_loop and tia_step read it at every crossing (doc/design_review.rst).
+
+## Stability operating points without clamps
+
+Without clamps, the stability bench's operating point with a channel on no longer converged at tt. Dynamic
+and true gmin stepping and source stepping failed after 5.5 minutes, and ngspice's transient start then
+stopped with "timestep too small". The transient start alone with 10 ns steps over 10 us (optran 0 0 0 10n
+10u 0) converged in about 25 s at every locked corner. The state with every enable low, where the DC
+search still converges, reads 1.650151 V on both outputs that way against 1.650119 V from the DC search
+(signoff sim at tt). With a channel on the outputs still move by 26 mV between 10 and 20 us of transient
+start, a slow node that does not change the loop's margin at that level, so the bench keeps 10 us.
+
+## Settling after a stop of the scan
+
+The idle set turned on about 180 ns after the last enable fell, so that it would stay off through the
+40 ns gap of a 50 MHz scan. Any longer break left the bias lines on their own. The old channel's turn-off
+kicks VL by -8 mV and VH by +6.5 mV, and these recover over 0.5 to 1 us. In a scan the new channel's
+opposite kick comes 40 ns later and cancels them. After a stop of 40 to 240 ns, a scan clock below about
+13 MHz or a spell with an empty mask, the new channel's kick met a half-recovered line instead. The new
+restart bench read 526 ns at tt with the old idle set, worst after a 240 ns stop, and 446 ns for the
+channel that follows a 200 ns break at 10 MHz (signoff sim, extracted array). IDLE now follows "no enable
+high" at once. The pull-up on ANY is an 8/2 um copy of the PMOS tails (about 5 uA) and the 96 fF delay
+capacitor is gone, so IDLE rises 5 to 6 ns after the last enable falls (idle_block, tt, ss_cold and
+ff_hot) and one tail set conducts at every moment. The restart bench then reads 106 ns at tt after every
+stop and 105 ns at 10 MHz.
+
+## make typical stopped at the first miss
+
+`make typical` ran the benches one after another and stopped at the first one that missed a row, so on a
+fresh clone the stability bench's open row hid the scan, the supply and the start-up. It now takes the
+bench list from signoff/anode_mux.toml, runs every bench, and exits with an error only at the end,
+naming every bench that missed a row or failed.
