@@ -233,10 +233,12 @@ Design 8 stands. The block benches tia_loop and tia_step read it at every crossi
 Without clamps, the stability bench's operating point with a channel on no longer converged at tt. Dynamic
 and true gmin stepping and source stepping failed after 5.5 minutes, and ngspice's transient start then
 stopped with "timestep too small". The transient start alone with 10 ns steps over 10 us (optran 0 0 0 10n
-10u 0) converged in about 25 s at every locked corner. The state with every enable low, where the DC
-search still converges, reads 1.650151 V on both outputs that way against 1.650119 V from the DC search
-(signoff sim at tt). With a channel on the outputs still move by 26 mV between 10 and 20 us of transient
-start, a slow node that does not change the loop's margin at that level, so the bench keeps 10 us.
+10u 0) converged in signoff sim at every locked corner, but in the full signoff run one of the sixteen
+operating points at tt failed at node enh0, a level shifter's output. The 10 us start was also not settled
+(1.6905 V on the outputs where 20 us gave 1.6641 V). The level shifters are outside both loops, so the
+bench now drives the enables at 3.3 V levels directly. With the latches gone the DC search converges in
+every state at every corner (dynamic gmin stepping), gives 1.6641 V on the outputs at tt as the 20 us
+transient start does, and each corner takes 3 to 5 CPU-minutes against 4 to 11 before.
 
 ## Settling after a stop of the scan
 
