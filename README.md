@@ -117,9 +117,9 @@ bench started 14 minutes in and ended the run (doc/failures.md, section CI over 
 |---|---|---|
 | amux_bias | spice/amux_bias.sp | wide-swing cascoded mirrors from IBIAS for VL and VH, VLT and VHT for the TIAs, VM from an rppd divider |
 | amux_channel | spice/amux_channel.sp | complementary input pairs (PMOS in the VDD well), four tails, two transfer gates, tail and drain enable switches, parking switches, ENB inverter |
-| amux_idle | spice/amux_idle.sp | a spare tail set, off the bus, that conducts about 180 ns after the last enable falls |
+| amux_idle | spice/amux_idle.sp | a spare tail set, off the bus, that conducts whenever no enable is high |
 | amux_array | spice/amux_array.sp, layout/amux_array.py | eight channels and the idle set on IOP/ION, drawn at a 60 um pitch (562 x 155 um) |
-| amux_tia | spice/amux_tia.sp | two-stage Miller op-amp with Rf 40 kOhm, Cf 0.4 pF, nulling resistor and output clamps |
+| amux_tia | spice/amux_tia.sp | two-stage Miller op-amp with Rf 40 kOhm, Cf 0.4 pF, nulling resistor and VM decoupling, no clamps |
 | amux_level | spice/amux_level.sp | 1.2 V to 3.3 V level shifter that wakes with its output low |
 | anode_mux | spice/anode_mux.sp | top level |
 | amux_sequencer | rtl/amux_sequencer.sv | one-hot scan with a two-cycle break before every channel |
@@ -167,8 +167,7 @@ The picture was drawn by `make plots` from the GDS that `make gds` writes.
 
 ## What is still open
 
-Every part of the specification is built. Two rows are still unmet and stand in signoff/pending, which CI
-prints, with their best figures. The TIA loop with a clamp conducting is short of 60 degrees (see
-doc/failures.md), and the stretch noise row is above 10 uVrms. The bias, the TIAs and the level shifters
-are not drawn yet. doc/design_review.rst holds the review findings and the cases that cover them, and
+Every part of the specification is built. One row is still unmet and stands in signoff/pending, which CI
+prints, with its best figures: the stretch noise row is above 10 uVrms. The bias, the TIAs and the level
+shifters are not drawn yet, and the TIA and the bias generator stand in signoff/pending until they are. doc/design_review.rst holds the review findings and the cases that cover them, and
 doc/failures.md the design failures met so far.

@@ -33,8 +33,8 @@ Every figure below was simulated with them.
 |---|---|
 | amux_bias | cascoded mirrors from IBIAS for the tail gates VL and VH and the TIA biases VLT and VHT, and VM from an rppd divider (0.500 VDD) |
 | amux_channel | complementary input pairs, one simple tail per input transistor, a CMOS transfer gate between the sources of each pair, tail and drain enable switches |
-| amux_idle | a spare tail set, off the bus, that conducts about 180 ns after the last enable falls, so the first channel after a pause settles as fast as in a scan |
-| amux_tia | two-stage Miller op-amp with Rf = 40 kOhm (rppd) and Cf = 0.4 pF, and output clamps for overload |
+| amux_idle | a spare tail set, off the bus, that conducts whenever no enable is high (from about 5 ns after the last enable falls), so the bias lines carry the same tail charge through every break |
+| amux_tia | two-stage Miller op-amp with Rf = 40 kOhm (rppd) and Cf = 0.4 pF, and 2.5 pF on its VM input |
 | amux_level | 1.2 V to 3.3 V level shifter that wakes with its output low |
 | amux_sequencer | one-hot scan with a two-cycle break before every channel |
 
@@ -55,7 +55,7 @@ The sequencer's own ports are in the 1.2 V domain.
 
 | Port | Direction | Function |
 |---|---|---|
-| clk | in | scan clock, 50 MHz |
+| clk | in | scan clock, 10 to 50 MHz |
 | rst_n | in | asynchronous reset, asserted low, clears every output |
 | run | in | scan while high; when low, every enable and the strobe go low at the next clock edge |
 | mask[7:0] | in | channels in the scan, visited in ascending order |
@@ -206,9 +206,9 @@ changed, and why:
 | 0.35 um 3.3 V devices | sg13_hv MOS of SG13G2 | the 3.3 V rail needs the thick-oxide devices; the core devices only stand 1.2 V |
 | single-ended input against VM | differential input INP/INN on both pairs | the front ends are differential, and the common mode then cancels in the bus current |
 | enable switches in the tails only | switches in the tails and in all four drains | without drain switches the old channel keeps charging its floating source nodes from the bus in subthreshold, a tail of 1.2 to 1.6 mV at the output 250 ns later that adds up over a scan |
-| no idle state | amux_idle, a spare tail set off the bus that conducts once every enable has been low for about 180 ns | when tails turn on after a pause their charge kicks VL and VH by about 10 mV, which took 1.5 us to recover; the idle set turns off with the next enable, so its kick cancels the channel's as the old channel's does in a scan |
+| no idle state | amux_idle, a spare tail set off the bus that conducts whenever no enable is high | a tail's charge kicks VL and VH by up to 10 mV as it turns on or off, and the lines take 0.5 to 1.5 us to recover; with the idle set taking over at once, every kick is cancelled within nanoseconds by an opposite one, after any break |
 | enables at the analog rail | amux_level on each enable, from 1.2 V to 3.3 V, waking low | the sequencer runs on the 1.2 V core rail; the kit's LevelUp cell may not flip in time at ss_cold with VDDD at 1.08 V, and wakes high when VDD comes first |
-| current receivers outside the cell | two TIAs with Rf/Cf feedback and output clamps | the bus current must come back as a voltage for the ADC; the clamps keep an overloaded channel from driving the TIAs into the rails, so the next channel recovers in time |
+| current receivers outside the cell | two TIAs with Rf/Cf feedback, no clamps | the bus current must come back as a voltage for the ADC; clamps from the output to the input closed a second loop short of 60 degrees, so in overload the outputs go to the rails and the output stage's 440 uA pulls them back in time |
 | channels scanned from outside | amux_sequencer on sg13g2_stdcell, with a two-cycle break before every channel | break-before-make keeps two channels from sharing the bus, and the strobe places the ADC's hold after settling |
 
 The gain is set as in the original by the transfer gate's on-resistance R and the input transistors'
