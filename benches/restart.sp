@@ -28,8 +28,8 @@ vd7 d7 0 0
 * | stop 240 ns | 1940 ns | run low at 2090 ns | 2380 ns |
 * | stop 600 ns | 2940 ns | run low at 3090 ns | 3740 ns |
 * | stop 2 us | 4300 ns | run low at 4450 ns | 6500 ns |
-* | empty mask | 7060 ns | mask 0 from 7070 to 8250 ns | 8260 ns |
-* | 10 MHz | 8820 ns | RATE low at 9010 ns | 9260 ns, to the end |
+* | empty mask | 7060 ns | mask 0 from 7070 to 7650 ns | 7660 ns |
+* | 10 MHz | 8220 ns | RATE low at 8410 ns | 8660 ns, to the end |
 vreset rst_n 0 pwl(0 0 10n 0 11n {vddd})
 vrun run 0 pwl(0 0 30n 0 31n {vddd}
 + 470n {vddd} 471n 0 490n 0 491n {vddd}
@@ -37,16 +37,16 @@ vrun run 0 pwl(0 0 30n 0 31n {vddd}
 + 2090n {vddd} 2091n 0 2330n 0 2331n {vddd}
 + 3090n {vddd} 3091n 0 3690n 0 3691n {vddd}
 + 4450n {vddd} 4451n 0 6450n 0 6451n {vddd})
-vmask mask 0 pwl(0 {vddd} 7070n {vddd} 7071n 0 8250n 0 8251n {vddd})
+vmask mask 0 pwl(0 {vddd} 7070n {vddd} 7071n 0 7650n 0 7651n {vddd})
 vlong long 0 pwl(0 0
 + 330n 0 331n {vddd} 550n {vddd} 551n 0
 + 1110n 0 1111n {vddd} 1390n {vddd} 1391n 0
 + 1950n 0 1951n {vddd} 2390n {vddd} 2391n 0
 + 2950n 0 2951n {vddd} 3750n {vddd} 3751n 0
 + 4310n 0 4311n {vddd} 6510n {vddd} 6511n 0
-+ 7070n 0 7071n {vddd} 8270n {vddd} 8271n 0
-+ 8830n 0 8831n {vddd})
-vrate rate 0 pwl(0 1 9010n 1 9011n 0)
++ 7070n 0 7071n {vddd} 7670n {vddd} 7671n 0
++ 8230n 0 8231n {vddd})
+vrate rate 0 pwl(0 1 8410n 1 8411n 0)
 xscan run rst_n mask mask 0 0 0 0 0 0 0 vddd 0 vddd long 0 0 0
 + en0 en1 en2 en3 en4 en5 en6 en7 sample rate vddd 0 amux_scan_clocked
 
@@ -54,7 +54,7 @@ xscan run rst_n mask mask 0 0 0 0 0 0 0 vddd 0 vddd long 0 0 0
 .control
 cd $ROOT
 * d_cosim cannot roll back, so a step longer than 1 ns over an enable edge stalls the run
-tran 0.2n 11.51u 0 1n
+tran 0.2n 10.91u 0 1n
 set wr_singlescale
 set wr_vecnames
 let vout = v(outp) - v(outn)

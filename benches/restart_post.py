@@ -20,7 +20,7 @@ CASES = [
     ("restart_240ns", 280e-9),
     ("restart_600ns", 640e-9),
     ("restart_2us", 2040e-9),
-    ("empty_mask", 1000e-9),
+    ("empty_mask", 400e-9),
     ("settle_10mhz", 200e-9),
 ]
 

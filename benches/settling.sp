@@ -16,9 +16,11 @@ vd5 d5 0 0
 vd6 d6 0 0
 vd7 d7 0 0
 
-* idle for 5 us, then scan mask 8'h03 with dwell 110 (2.2 us)
+* run low for 1 us, then scan mask 8'h03 with dwell 110 (2.2 us)
+* The run starts from the DC operating point with every enable low, the state that any long stop ends
+* in, so the first channel shows settling after a long idle without simulating one.
 vreset rst_n 0 pwl(0 0 100n 0 101n {vddd})
-vrun run 0 pwl(0 0 5u 0 5.001u {vddd})
+vrun run 0 pwl(0 0 1u 0 1.001u {vddd})
 xscan run rst_n vddd vddd 0 0 0 0 0 0 0 vddd vddd vddd 0 vddd vddd 0
 + en0 en1 en2 en3 en4 en5 en6 en7 sample vddd 0 amux_scan
 
@@ -26,7 +28,7 @@ xscan run rst_n vddd vddd 0 0 0 0 0 0 0 vddd vddd vddd 0 vddd vddd 0
 .control
 cd $ROOT
 * d_cosim cannot roll back, so a step longer than 1 ns over an enable edge stalls the run
-tran 0.2n 11.7u 0 1n
+tran 0.2n 7.7u 0 1n
 set wr_singlescale
 set wr_vecnames
 let vout = v(outp) - v(outn)

@@ -155,14 +155,14 @@ def test_crosstalk_post_known(tmp_path):
 
 # restart, from a synthetic scan that follows the deck's schedule
 
-RESTART_SLOTS = [(0, 80, 280), (1, 320, 480), (0, 540, 1380), (1, 1420, 1580), (0, 1700, 2540),
-                 (1, 2580, 2740), (0, 3020, 3860), (1, 3900, 4060), (0, 4700, 5540), (1, 5580, 5740),
-                 (0, 7780, 8620), (1, 8660, 8860), (0, 9860, 10700), (1, 10740, 10980), (0, 11180, None)]
+RESTART_SLOTS = [(0, 80, 280), (1, 320, 480), (0, 540, 1060), (1, 1100, 1260), (0, 1380, 1900),
+                 (1, 1940, 2100), (0, 2380, 2900), (1, 2940, 3100), (0, 3740, 4260), (1, 4300, 4460),
+                 (0, 6500, 7020), (1, 7060, 7260), (0, 7660, 8180), (1, 8220, 8460), (0, 8660, None)]
 
 
 def restart_waveform(taus, slots=RESTART_SLOTS):
     """Channel 0 at +1 V and channel 1 at -1 V, with taus[k] for the k-th channel 0 slot after the first."""
-    t = np.arange(0, 13430.5, 1.0) * 1e-9
+    t = np.arange(0, 10910.5, 1.0) * 1e-9
     enables = {0: np.zeros_like(t), 1: np.zeros_like(t)}
     events = []
     channel0_count = 0
@@ -210,7 +210,7 @@ def test_restart_post_empty_mask_is_the_worst(tmp_path):
 
 
 def test_restart_post_missing_edge(tmp_path):
-    slots = [slot for slot in RESTART_SLOTS if slot[1] != 4700]
+    slots = [slot for slot in RESTART_SLOTS if slot[1] != 3740]
     write_table(tmp_path / "restart.txt", restart_waveform([16e-9] * 6, slots))
     result = run_post("restart_post", tmp_path)
     assert result.returncode != 0
@@ -219,7 +219,7 @@ def test_restart_post_missing_edge(tmp_path):
 
 
 def test_restart_post_clock_not_slowed(tmp_path):
-    slots = RESTART_SLOTS[:-2] + [(1, 10740, 10940), (0, 10980, None)]
+    slots = RESTART_SLOTS[:-2] + [(1, 8220, 8420), (0, 8460, None)]
     write_table(tmp_path / "restart.txt", restart_waveform([16e-9] * 7, slots))
     result = run_post("restart_post", tmp_path)
     assert result.returncode != 0
