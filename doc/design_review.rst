@@ -156,7 +156,8 @@ table comes from, with the extracted array in every whole-circuit bench.
        degrees"). Bootstrapping the clamp gates to FB reached 60.2 degrees at every block corner but left
        a 1% tail of 170 ns in every output step, and settling rose to 284 ns at ss_cold. The amplifier is
        back to its first design. The stability bench now takes the worst of a channel on, every enable
-       low and both clamp states, and the stability row stands in signoff/pending with its figure.
+       low and both clamp states, and the stability row stood in signoff/pending with its figure. The clamps
+       have since been removed (M2).
      - stability row (every state), pending; tia_loop overload_margin_deg, held by the block row
        tia_overload_margin, unmet
    * - L3
@@ -188,7 +189,7 @@ table comes from, with the extracted array in every whole-circuit bench.
      - Timing circuit unverified
      - The pull-up is now a 6/8 um copy of the PMOS tails on VH (about 0.94 uA), so the delay follows
        IBIAS and not the process. benches/idle_block.sp reads 152 to 213 ns over the locked corners and
-       the crossings, at least 112 ns more than the gap.
+       the crossings, at least 112 ns more than the gap. The delay has since been removed (M1).
      - idle_block bench at every crossing (table below)
    * - L7
      - A slow VDD ramp could leave a level shifter high under mismatch. The review found no fault in 48
@@ -198,6 +199,67 @@ table comes from, with the extracted array in every whole-circuit bench.
        Y peaks at 0.155 V at worst (ff, bcs, 85 C, 3.0 V, where leakage lifts it) and at 0.022 V or less
        at every cold crossing.
      - level_powerup_slow row in benches/blocks.toml, run outside CI
+
+Review of the model, flow and layout landing
+--------------------------------------------
+
+The landed netlists, with the extracted array, were run in cases that no bench covered. Each case below
+was fixed at its cause. "The CI run" is the clean-clone run of `.ci/run` that the README's table comes
+from, and "signoff sim" a single bench at the named corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The scan stopped for 40 to 240 ns and restarted on a channel at positive full scale settled in 353 to
+       602 ns at ss_cold. The old channel's turn-off kicks VL and VH, and the new channel's opposite kick
+       cancels it only when it follows within 40 ns. The idle set's 150 to 210 ns delay covered no break in
+       between, and a clock below about 13 MHz or an empty mask did the same.
+     - Blocks settling in use
+     - IDLE follows "no enable high" at once (a 5 uA pull-up on ANY, no delay capacitor), so one tail set
+       conducts at every moment. The restart bench stops the scan for 20 ns, 80 ns, 240 ns, 600 ns and 2 us,
+       empties the mask for 400 ns and runs the scan at 10 MHz, in one run. The CI run reads 96.5 ns at tt and 119.2 ns at worst (ss_hot) over every stop and the
+       empty mask, and 96.3 ns at tt and 117.8 ns at ss_hot after the 200 ns break at 10 MHz. Settling in
+       the scan reads 103.9 ns and after a long idle 119.5 ns at worst (ss_hot). The restart bench read
+       526 ns at tt with the old idle set.
+     - restart_settling and settling_10mhz rows of the project's own at every corner; idle_block bench at
+       every crossing; array DRC, LVS and faults
+   * - M2
+     - The clamp loop stood at 36.1 degrees after four attempts, so the stability row was open.
+     - Locked row open
+     - The clamps are removed, and the TIA keeps its 80 uA first stage and 440 uA output stage, which pulls
+       the output back from the rail after overload. 2.5 pF on each TIA's VM input holds the kick that the
+       saturated first stage hands to VM. Four designs were run (design failure "TIA without clamps").
+       The stability bench reads 63.5 degrees at worst (ss_cold, every enable low) with 65.3 degrees with
+       a channel on and 65.4 degrees at full scale there, and 74.8 degrees at tt (signoff sim at every
+       corner and the CI run). The overload bench adds a dwell-14 scan with channel 0 overloaded and reads
+       channel 1 at the ADC's hold. The CI run reads 94.7 ns at tt and 128.8 ns at ss_cold for recovery
+       after the long overload, and 0.037% at tt and 0.051% at ss_cold of the full-scale span at the hold.
+       In overload the outputs come within 3 to 6 mV of VSS and 12 to 14 mV of VDD, except at ff_hot,
+       where they stay 0.19 V from VDD and 0.23 V from VSS.
+     - stability row (channel on at zero and at full scale either way, every enable low); overload_recovery
+       and overload_hold rows of the project's own; tia_loop at every crossing
+   * - M3
+     - The idle set draws 52.9 uA more than a channel, because its two halves run from rail to rail.
+     - Minor
+     - Not changed. Its two halves sharing one path would need a node held at VM in between, a ninth bus
+       in effect, which was rejected before (section below). The CI run reads 46.4 to 47.8 uA more with every
+       enable low than with one channel on, a little less than before because the pull-up on ANY now
+       draws about 5 uA while a channel is on.
+     - idle_current row of the project's own
+   * - T1
+     - `make typical` stopped at the first missed row, so a new user never saw the scan, the supply or the
+       start-up.
+     - First command broken
+     - It runs every bench of signoff/anode_mux.toml at tt, prints each figure and row, and exits with an
+       error at the end naming every bench that missed or failed.
+     - `make typical` on a fresh clone with an empty HOME
 
 Changes to the architecture
 ---------------------------
@@ -397,7 +459,17 @@ about 60% of the time, with outputs equal to 1 nV at tt and ss_cold (mismatch sa
 so the DC benches of the whole circuit and the model use it. The transient runs that were tried with KLU were
 slower (settling at tt was stopped after 7 minutes against 4.5 without it, supply after 15.7 against
 13.4), so they keep the default solver. The stability bench sweeps from 100 kHz. Taking its operating points
-from ngspice's transient start alone lost the ff_hot run (doc/failures.md), so it keeps the full chain of
-searches. The settling bench failed with a 2 ns step limit (timestep too
-small at 5 us), so it keeps 1 ns. The last clean-clone CI run took 33 min 2 s, with the figures of the
-run before unchanged.
+from ngspice's transient start alone lost the ff_hot run (doc/failures.md). It now drives the enables at
+3.3 V levels without the level shifters, and the DC search converges in every state. The settling bench
+failed with a 2 ns step limit (timestep too small at 5 us), so it keeps 1 ns.
+
+With the restart bench and the dwell-14 part of the overload bench, the clean-clone CI run took 38 min
+17 s and its benches 240 CPU-minutes (each run's time from its first to its last file in the run folder,
+one ngspice thread each), against 33 min 2 s and 189 CPU-minutes before. Both are over their aims. The
+restart bench takes 47 of them and the overload bench 25 (19 before). The stability bench went from
+about 28 to 15, and the settling bench from about 30 to 20, because its first channel now starts from the
+idle operating point after 1 us instead of 5 us. A transient whole-circuit run costs about 14 CPU-seconds
+for every enable edge and 20 CPU-seconds for every microsecond at tt (from the scan and settling runs),
+and the restart bench has 30 edges in 10.9 us. signoff starts the benches of the project's own rows after
+every bench of a locked row, so the restart and overload runs start 20 minutes in and end the run. The
+design failure "CI over its 30-minute aim" has the options left.

@@ -37,14 +37,14 @@ array_nonlinearity is the array alone, extracted.
 |---|---|---|---|---|
 | array_nonlinearity | 1% FS | 0.078% FS | ss_cold | met, extracted |
 | nonlinearity | 1% FS | 0.078% FS | ss_cold | met, extracted |
-| gain_mismatch, 16 samples | 1.5% | 0.137% | tt | met |
-| gain_mismatch_stretch | 0.5% | 0.137% | tt | met (stretch) |
-| offset, 16 samples | 4 mV | 2.04 mV | tt | met |
-| settling | 250 ns | 133 ns | ss_cold | met, extracted |
-| crosstalk | 0.1% FS | 0.00011% FS | ff_hot | met |
-| stability | 60 deg | 36.1 deg | ss_cold | unmet with a clamp conducting (71.1 deg with a channel on, 69.0 with every enable low), pending |
+| gain_mismatch, 16 samples | 1.5% | 0.141% | ss_cold | met |
+| gain_mismatch_stretch | 0.5% | 0.141% | ss_cold | met (stretch) |
+| offset, 16 samples | 4 mV | 1.58 mV | tt | met |
+| settling | 250 ns | 104 ns | ss_hot | met, extracted |
+| crosstalk | 0.1% FS | 0.000011% FS | ss_cold | met |
+| stability | 60 deg | 63.5 deg | ss_cold | met in every state in use (channel on at zero and full scale, every enable low) |
 | startup | 20 us | 8.43 us | ss_hot | met |
-| supply_current | 2 mA | 1.257 mA | tt | met |
+| supply_current | 2 mA | 1.254 mA | tt | met |
 | function_typical | 8 channels | 8 | tt | met |
 | function | 8 channels | 8 | every corner | met |
 | model_gain | 0.3% | 0.0015% | tt | met, model from block runs against the whole circuit (extracted) |
@@ -54,18 +54,20 @@ array_nonlinearity is the array alone, extracted.
 | flow_routing | 0 violations | 0 | | met, stock ORFS flow |
 | slack_slow, slack_fast | 0 ns | 0.139 ns, 0.168 ns | slow, fast Liberty | met, hold of the run input, 5% derate |
 | enables_high (own row) | 0 | 0 | every corner | met |
-| settling_after_idle (own row) | 250 ns | 134 ns | ss_hot | met |
-| overload_recovery (own row) | 250 ns | 116 ns | ss_cold | met |
-| idle_current (own row) | 40 to 65 uA | 51.0 to 52.6 uA | | met |
+| settling_after_idle (own row) | 250 ns | 119 ns | ss_hot | met |
+| restart_settling (own row) | 250 ns | 119 ns | ss_hot | met, stops of 20 ns to 2 us and a 400 ns empty mask |
+| settling_10mhz (own row) | 250 ns | 118 ns | ss_hot | met |
+| overload_recovery (own row) | 250 ns | 129 ns | ss_cold | met |
+| overload_hold (own row) | 0.1% | 0.051% | ss_cold | met, dwell 14 |
+| idle_current (own row) | 40 to 65 uA | 46.4 to 47.8 uA | | met |
 
-DRC is clean and LVS matches (234 devices, 31 ports), and both planted layout and schematic faults of the
+DRC is clean and LVS matches (233 devices, 31 ports), and both planted layout and schematic faults of the
 array are caught by LVS. The planted top-level fault, channel 3's inputs crossed where the top level wires
-the array, is caught by model_gain, and the planted logic fault by the sequencer bench. The verdict of signoff/amux_array.toml is SIGNOFF PASS and that of
-signoff/anode_mux.toml is SIGNOFF OPEN: every failed item is on the pending list (signoff/pending),
-which CI prints. The linearity bench reads a differential gain of 5.03 V/V at tt. The gain follows the
+the array, is caught by model_gain, and the planted logic fault by the sequencer bench. Both signoff/amux_array.toml and signoff/anode_mux.toml end in SIGNOFF PASS. The
+stretch noise row is missed, which does not fail a run, and stands in signoff/pending, which CI prints. The linearity bench reads a differential gain of 5.03 V/V at tt. The gain follows the
 transfer gates and Rf over process and temperature (4.14 V/V at ss_hot, 5.82 V/V at ss_cold), and
 `make crossings` reads 6.59 V/V on the schematic at ff devices with wcs passives, -20 C and 3.0 V,
-where the output swing is widest. The supply current is 1,278 uA with every enable low and 1,226 uA with
+where the output swing is widest. The supply current is 1,257 uA with every enable low and 1,210 uA with
 one channel on at tt (idle_supply bench).
 
 ## Sign-off
@@ -84,7 +86,7 @@ copies in signoff/amux_array.limits.toml and signoff/anode_mux.limits.toml.
 Two commands do everything on a fresh machine of this kind, from the project root:
 
 ```
-make typical   # the whole mux at the typical corner, bench by bench, with its figures
+make typical   # every bench of the whole mux at the typical corner, its figures and rows, and what missed
 .ci/run        # installs what the checks use, then runs make test: build, GDS, rules, pytest, signoff run, pending list
 ```
 
@@ -103,13 +105,15 @@ A few targets stay outside CI because they are long or write committed files:
 | `make plots` | doc/amux_array_layout.png from the GDS |
 | `make gds`, `make rules` | the array's GDS, and LU.b and the wide-metal spacing measured on it by layout/check_rules.py |
 
-Run times on this machine (8 cores): the whole CI took 33 min 2 s, which is above the 30 minutes that
-it aims at. The signoff run of signoff/anode_mux.toml took 30 min 13 s for its benches and 1 min 56 s for
-the planted faults. The benches used 189 CPU-minutes. The 32 mismatch runs took 55 of them (1.4 to 2
-minutes each), the stability runs 4 to 11 minutes a corner, the settling runs 6 to 10, and the supply
-bench, which runs the synthesized sequencer on transistors over two slots at dwell 14, 16 minutes at tt.
-In these runs signoff started the benches in the order of the rows in the locked limits, so the supply
-bench started 14 minutes in and ended the run (doc/failures.md, section CI over its 30-minute aim).
+Run times on this machine (8 cores): the whole CI took 38 min 17 s and 244 CPU-minutes, which is above
+the 30 minutes that it aims at. The signoff run of signoff/anode_mux.toml took 35 min 39 s for its benches
+and 1 min 41 s for the planted faults. The benches used 240 CPU-minutes, counted for each run from its
+first to its last file in the run folder, against 189 in the run before, which is above that run's figure
+too. The 32 mismatch runs took 57 of them, the restart bench 47 (10 to 15 minutes a corner), the
+overload bench 25, the scan 23, the supply bench 21 at tt, the settling bench 20 and the stability
+bench 15. signoff starts the benches of the project's own rows after every bench of a locked row, so the
+restart and overload runs started 20 minutes in and ended the run (doc/failures.md, section CI over its
+30-minute aim).
 
 ## Blocks
 

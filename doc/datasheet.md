@@ -10,7 +10,7 @@ analog rail.
 
 Because the channel is a voltage-to-current converter, the bus stays at the TIAs' virtual ground.
 Switching channels only has to settle the TIA loops, not a large switched capacitance, so a new channel
-settles to 0.1% in 106 ns at typical (settling bench, extracted array). An off channel is taken off the bus by switches in its tails and drains, and draws no
+settles to 0.1% in 88 ns at typical (settling bench, extracted array, CI run). An off channel is taken off the bus by switches in its tails and drains, and draws no
 current.
 
 ## Block diagram
@@ -80,7 +80,12 @@ cycles after the enable rises.
 | next enable rises (dwell + 2) | 320 ns |
 
 Dwell 14 is the smallest that meets the 250 ns settling time with a margin, so one slot takes 320 ns
-and a full scan of eight channels 2.56 us (390.6 kHz per channel). The level shifters add 0.4 to
+and a full scan of eight channels 2.56 us (390.6 kHz per channel). The settling figure holds for clocks
+from 10 to 50 MHz and after any stop of the scan. With every enable low, whether in the two-cycle break,
+with run low or with an empty mask, the idle set keeps the bias lines loaded as a channel does, so the
+length of the break does not matter. The restart bench shows this for stops of 20 ns to 2 us, a 400 ns
+empty mask and the 200 ns break of a 10 MHz clock, and the settling bench after a long idle. Clocks
+below 10 MHz were not run. The level shifters add 0.4 to
 0.75 ns to a rising enable and 1.6 to 2.2 ns to a falling one (block bench level_flip over the
 crossings, schematic). Settling is counted from the enable edge at the channel.
 
@@ -108,17 +113,21 @@ bias, TIAs and level shifters on their schematics. The crossings are the corners
 | Gain over input common mode | tt, common mode VM - 0.3 V and VM + 0.3 V | | 5.00 and 4.96 V/V | none | extracted, linearity at tt with --at cm=-0.3,0.3 |
 | Nonlinearity | peak deviation from the line, % of the output span | 0.069% FS | 0.078% FS (ss_cold) | 1% FS | extracted, CI |
 | Nonlinearity over the crossings | | | 0.104% FS (ff_wcs_cold) | 1% FS | schematic, `make crossings` |
-| Gain mismatch, sigma | 16 mismatch samples, untrimmed | 0.137% | 0.137% (tt) | 1.5% (stretch 0.5%) | extracted, CI |
-| Input offset, sigma | same samples | 2.04 mV | 2.04 mV (tt) | 4 mV | extracted, CI |
-| Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 106 ns | 133 ns (ss_cold) | 250 ns | extracted, CI |
-| Settling after idle | first channel after 5 us with run low | 106 ns | 134 ns (ss_hot) | 250 ns | extracted, CI |
-| Overload recovery to 0.1% | after a channel at 0.8 V differential | 94 ns | 116 ns (ss_cold) | 250 ns | extracted, CI |
-| Crosstalk | full-scale step on an unselected channel, 250 ns after | 0.000098% FS | 0.00011% FS (ff_hot) | 0.1% FS | extracted, CI |
+| Gain mismatch, sigma | 16 mismatch samples, untrimmed | 0.141% | 0.141% (ss_cold) | 1.5% (stretch 0.5%) | extracted, CI |
+| Input offset, sigma | same samples | 1.58 mV | 1.58 mV (tt) | 4 mV | extracted, CI |
+| Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 88 ns | 104 ns (ss_hot) | 250 ns | extracted, CI |
+| Settling after idle | first channel after a long idle (from the idle operating point) | 96 ns | 119 ns (ss_hot) | 250 ns | extracted, CI |
+| Settling after a stop | run low for 20 ns to 2 us, or the mask empty for 400 ns, then a full-scale channel | 97 ns | 119 ns (ss_hot) | 250 ns | extracted, CI (restart) |
+| Settling at 10 MHz | full-scale channel after the 200 ns break of a 10 MHz scan | 96 ns | 118 ns (ss_hot) | 250 ns | extracted, CI (restart) |
+| Overload recovery to 0.1% | after a channel at 0.8 V differential for 2.2 us | 95 ns | 129 ns (ss_cold) | 250 ns | extracted, CI |
+| Error at the ADC's hold after overload | dwell 14, 50 MHz, the channel before at 0.8 V, % of the full-scale span | 0.037% | 0.051% (ss_cold) | 0.1% | extracted, CI |
+| Output in overload | channel at 0.8 V differential | 3.29 V / 4 mV | 0.19 V from VDD and 0.23 V from VSS at ff_hot, within 14 mV of the rails elsewhere | none | extracted, CI |
+| Crosstalk | full-scale step on an unselected channel, 250 ns after | 0.0000015% FS | 0.000011% FS (ss_cold) | 0.1% FS | extracted, CI |
 | Input noise | 100 Hz to 10 kHz, .noise estimate | 11.3 uVrms | 14.2 uVrms (ss_hot) | 10 uVrms (stretch, unmet) | extracted, CI |
-| Supply current | 3.3 V and 1.2 V rails with the bench current, mean over two scan slots | 1.257 mA | | 2 mA at tt | extracted, CI |
-| Supply current, still | 3.3 V rail, every enable low / one channel on | 1.278 / 1.226 mA | | none | extracted, CI (idle_supply) |
+| Supply current | 3.3 V and 1.2 V rails with the bench current, mean over two scan slots | 1.254 mA | | 2 mA at tt | extracted, CI |
+| Supply current, still | 3.3 V rail, every enable low / one channel on | 1.257 / 1.210 mA | | none | extracted, CI (idle_supply) |
 | Start-up | both rails ramped from zero, VH, VL, VM and both outputs within 1% | 7.45 us | 8.43 us (ss_hot) | 20 us | extracted, CI |
-| TIA phase margin | channel on / every enable low / a clamp conducting | 81.9 / 80.0 / 37.0 deg | 71.1 / 69.0 / 36.1 deg (ss_cold) | 60 deg (unmet with a clamp conducting) | extracted, CI |
+| TIA phase margin | channel on at zero / at full scale / every enable low | 77.1 / 77.1 / 74.8 deg | 65.3 / 65.4 / 63.5 deg (ss_cold) | 60 deg | extracted, CI and signoff sim |
 
 The gain follows the on-resistance of the transfer gates and Rf. It falls at hot, because the mobility
 falls, and rises with VDD, because the gates of the transfer gates sit at the rails. No row bounds the
@@ -128,10 +137,9 @@ Noise is an estimate from .noise of the selected channel through the whole signa
 no periodic noise analysis, so the noise that the scan folds into each sample is estimated by the model
 below. The flicker noise of the tails dominates in the 100 Hz to 10 kHz band.
 
-With a TIA output clamp conducting (input overload beyond the 0.8 V differential that the overload
-bench applies), the loop's phase margin is only 36 degrees. Recovery from overload still settles in
-116 ns at worst, but the margin is short of the 60 degrees asked, and this stands open in
-signoff/pending (doc/failures.md has the four attempts).
+The TIAs have no clamps. A channel overloaded beyond the 400 mV span drives both outputs to within
+about 15 mV of the rails (0.2 V at ff_hot), and the next channel recovers in 129 ns at worst. The
+ADC must not rely on the outputs staying inside the 2 V span in overload.
 
 ![Transfer curve and deviation from the line](transfer.png)
 
@@ -218,6 +226,6 @@ headroom against matching and flicker noise.
 
 ## Verification status
 
-signoff/anode_mux.toml ends in SIGNOFF OPEN and signoff/amux_array.toml in SIGNOFF PASS. The rows still
-open are listed, with their best figures, in signoff/pending: the TIA phase margin with a clamp
-conducting, and the stretch noise row.
+signoff/anode_mux.toml and signoff/amux_array.toml both end in SIGNOFF PASS. The stretch noise row is
+missed, which does not fail a run, and stands with its best figures in signoff/pending, beside the TIA
+and the bias generator, which are not drawn yet.

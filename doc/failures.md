@@ -203,6 +203,17 @@ so the supply bench started 14 minutes into the run and ended it. Taking the sta
 transient start alone would have freed its slots earlier, but it lost the ff_hot run (section above). A
 2 ns step limit in the settling bench stopped with "timestep too small" at 5 us at tt, so it keeps 1 ns.
 
+The restart bench and the overload bench's dwell-14 scan pushed the clean-clone run to 38 min 17 s and
+its benches to 240 CPU-minutes (restart 47, overload 25, mismatch 57, scan 23, supply 21, settling 20,
+stability 15). The stability bench's DC search without level shifters and the settling bench's start from
+the idle operating point saved about 23 CPU-minutes, which did not cover the new runs. signoff starts the
+benches of the project's own rows after every bench of a locked row, so the restart and overload runs
+start about 20 minutes in and set the end of the run. What is left to try, each with a run to show it
+holds the same case: fewer enable edges in the restart bench (each restart can go from the channel that
+stopped to the other one by changing the mask during the stop, which halves the edges), restart
+windows at dwell 14, and a shorter overloaded slot in the overload bench once a run shows that the
+next channel recovers from it no faster than after 2.2 us.
+
 ## TIA without clamps
 
 The clamps were taken out of the TIA, so that every loop in use is the amplifier with Rf and Cf around
