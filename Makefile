@@ -71,7 +71,7 @@ typical: all
 	  signoff sim signoff/anode_mux.toml $$bench --corner tt --out build/typical/$$bench || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make typical: a row missed or a run failed in:$$failed"; exit 1; fi; \
-	echo "make typical: every bench ran and every row was met at tt"
+	echo "make typical: every bench ran, and no row that binds missed at tt (a missed stretch row is printed above)"
 
 clean:
 	rm -rf build
