@@ -173,5 +173,6 @@ The picture was drawn by `make plots` from the GDS that `make gds` writes.
 
 Every part of the specification is built. One row is still unmet and stands in signoff/pending, which CI
 prints, with its best figures: the stretch noise row is above 10 uVrms. The bias, the TIAs and the level
-shifters are not drawn yet, and the TIA and the bias generator stand in signoff/pending until they are. doc/design_review.rst holds the review findings and the cases that cover them, and
+shifters are not drawn yet, and the TIA and the bias generator stand in signoff/pending until they are.
+The CI run's time and its benches' CPU-minutes are above their aims (section Getting started). doc/design_review.rst holds the review findings and the cases that cover them, and
 doc/failures.md the design failures met so far.
