@@ -173,7 +173,7 @@ then holds the model's gain against the whole circuit on transistors, which the 
 | G | V/V | 5.041 |
 | Vos | mV | 0.000 (no mismatch at tt) |
 | a3 | V/V^3 | -0.454 |
-| tau | ns | 16.2 |
+| tau | ns | 14.3 |
 | e_w (white floor) | nV/sqrt(Hz) | 27.0 |
 | f_c (1/f corner) | Hz | 35,000 |
 | model gain against the whole circuit, worst channel | % | 0.0015 (limit 0.3%) |
@@ -186,9 +186,9 @@ circuit. The same bench in CI prints model.gain_error_pct for the row model_gain
 `make long-scan` then runs the model over one second of eight tones (11 Hz to 4 kHz, 50 to 190 mV) at
 dwell 14 and records every channel's gain, SNDR, worst spur and crosstalk in doc/long_scan.md, with the
 command that made it. The worst spur is the third harmonic of the cubic term, -61.8 dBc at 190 mV. The
-crosstalk from the other seven channels is -139 dB, the residue exp(-260 ns / tau) of the previous
+crosstalk from the other seven channels is -158 dB, the residue exp(-260 ns / tau) of the previous
 slot. The SNDR is 50 to 59 dB and is set by noise. In the model the white floor reaches the noise
-bandwidth 1/(4 tau) of about 15 MHz and folds into every sample, about 0.1 mV rms at the input. That
+bandwidth 1/(4 tau) of about 17 MHz and folds into every sample, about 0.1 mV rms at the input. That
 folded noise is a model estimate, which the .noise figure above does not contain.
 
 ## Layout
