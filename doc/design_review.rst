@@ -259,7 +259,7 @@ from, and "signoff sim" a single bench at the named corner.
      - First command broken
      - It runs every bench of signoff/anode_mux.toml at tt, prints each figure and row, and exits with an
        error at the end naming every bench that missed or failed.
-     - `make typical` on a fresh clone with an empty HOME
+     - `make typical` on a fresh clone with an empty HOME: all 15 benches at tt in 53 min, status 0
 
 Changes to the architecture
 ---------------------------
@@ -463,10 +463,11 @@ from ngspice's transient start alone lost the ff_hot run (doc/failures.md). It n
 3.3 V levels without the level shifters, and the DC search converges in every state. The settling bench
 failed with a 2 ns step limit (timestep too small at 5 us), so it keeps 1 ns.
 
-With the restart bench and the dwell-14 part of the overload bench, the clean-clone CI run took 38 min
-17 s and its benches 240 CPU-minutes (each run's time from its first to its last file in the run folder,
-one ngspice thread each), against 33 min 2 s and 189 CPU-minutes before. Both are over their aims. The
-restart bench takes 47 of them and the overload bench 25 (19 before). The stability bench went from
+With the restart bench and the dwell-14 part of the overload bench, the clean-clone CI runs took 38 min
+17 s and 34 min 58 s, and their benches 240 and 213 CPU-minutes (each run's time from its first to its
+last file in the run folder, one ngspice thread each), against 33 min 2 s and 189 CPU-minutes before.
+Both are over their aims. The restart bench takes 43 to 47 of them and the overload bench 22 to 25 (19
+before). The stability bench went from
 about 28 to 15, and the settling bench from about 30 to 20, because its first channel now starts from the
 idle operating point after 1 us instead of 5 us. A transient whole-circuit run costs about 14 CPU-seconds
 for every enable edge and 20 CPU-seconds for every microsecond at tt (from the scan and settling runs),

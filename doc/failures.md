@@ -203,9 +203,9 @@ so the supply bench started 14 minutes into the run and ended it. Taking the sta
 transient start alone would have freed its slots earlier, but it lost the ff_hot run (section above). A
 2 ns step limit in the settling bench stopped with "timestep too small" at 5 us at tt, so it keeps 1 ns.
 
-The restart bench and the overload bench's dwell-14 scan pushed the clean-clone run to 38 min 17 s and
-its benches to 240 CPU-minutes (restart 47, overload 25, mismatch 57, scan 23, supply 21, settling 20,
-stability 15). The stability bench's DC search without level shifters and the settling bench's start from
+The restart bench and the overload bench's dwell-14 scan pushed the clean-clone runs to 38 min 17 s and
+34 min 58 s, and their benches to 240 and 213 CPU-minutes (in the first: restart 47, overload 25,
+mismatch 57, scan 23, supply 21, settling 20, stability 15). The stability bench's DC search without level shifters and the settling bench's start from
 the idle operating point saved about 23 CPU-minutes, which did not cover the new runs. signoff starts the
 benches of the project's own rows after every bench of a locked row, so the restart and overload runs
 start about 20 minutes in and set the end of the run. What is left to try, each with a run to show it
