@@ -74,24 +74,28 @@ def gain_offset(vin, vout):
     return gain, -intercept / gain
 
 
-def edge_time(t, v, level, after=0.0, rising=True):
-    """First time after `after` that v crosses level in the given direction, interpolated."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    above = v > level if rising else v < level
-    for index in range(1, len(t)):
-        if t[index] > after and above[index] and not above[index - 1]:
-            t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
-            return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
-
-
-def edge_times(t, v, level, rising=True):
-    """Every crossing of level in the given direction, interpolated, in time order."""
+def crossings(t, v, level, rising=True):
+    """Every crossing of level in the given direction, as the index of the sample after it and the
+    interpolated time, in time order."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     above = v > level if rising else v < level
     index = np.nonzero(above[1:] & ~above[:-1])[0] + 1
     t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return index, t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edge_time(t, v, level, after=0.0, rising=True):
+    """First time after `after` that v crosses level in the given direction, interpolated."""
+    index, times = crossings(t, v, level, rising)
+    later = np.asarray(t, float)[index] > after
+    if not later.any():
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+    return float(times[later][0])
+
+
+def edge_times(t, v, level, rising=True):
+    """Every crossing of level in the given direction, interpolated, in time order."""
+    return crossings(t, v, level, rising)[1]
 
 
 def settling_bench_edges(t, en0, en1, half):

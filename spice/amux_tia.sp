@@ -15,7 +15,7 @@ xdrv OUT x1 VSS VSS sg13_hv_nmos w=220u l=0.5u           ; gm near 5.5 mS, short
 
 * Miller compensation
 * Rz is well above the value that cancels the output pole. The zero then lands below that pole and
-* adds the phase lead that the Rf/Cbus feedback pole takes away. Cc is large and gm1 high to keep
+* gives back the phase that the Rf/Cbus feedback pole takes away. Cc is large and gm1 high to keep
 * Rz low, so the pole at x1 stays far out and the loop crosses at 40 to 70 MHz.
 xrz x1 zc VSS rppd w=2u l=38u b=0                        ; 5 kOhm
 xcc zc OUT cap_cmim w=28u l=28u                          ; 1.2 pF, with Rz sets the loop crossover

@@ -209,22 +209,16 @@ def test_restart_post_empty_mask_is_the_worst(tmp_path):
     assert values["restart_ns"] == pytest.approx(40 * math.log(1000), rel=0.02)
 
 
-def test_restart_post_missing_edge(tmp_path):
-    slots = [slot for slot in RESTART_SLOTS if slot[1] != 3740]
-    write_table(tmp_path / "restart.txt", restart_waveform([16e-9] * 6, slots))
+@pytest.mark.parametrize("slots, taus, named", [
+    ([slot for slot in RESTART_SLOTS if slot[1] != 3740], [16e-9] * 6, "MeasureError"),
+    (RESTART_SLOTS[:-2] + [(1, 8220, 8420), (0, 8460, None)], [16e-9] * 7, "settle_10mhz"),
+], ids=["missing_edge", "clock_not_slowed"])
+def test_restart_post_schedule_broken(tmp_path, slots, taus, named):
+    write_table(tmp_path / "restart.txt", restart_waveform(taus, slots))
     result = run_post("restart_post", tmp_path)
     assert result.returncode != 0
-    assert "MeasureError" in result.stderr
-    assert "restart_ns" not in result.stdout
-
-
-def test_restart_post_clock_not_slowed(tmp_path):
-    slots = RESTART_SLOTS[:-2] + [(1, 8220, 8420), (0, 8460, None)]
-    write_table(tmp_path / "restart.txt", restart_waveform([16e-9] * 7, slots))
-    result = run_post("restart_post", tmp_path)
-    assert result.returncode != 0
-    assert "settle_10mhz" in result.stderr
-    assert "settle_10mhz_ns" not in result.stdout
+    assert named in result.stderr
+    assert " = " not in result.stdout
 
 
 def test_restart_post_never_settles(tmp_path):
