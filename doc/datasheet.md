@@ -85,7 +85,8 @@ from 10 to 50 MHz and after any stop of the scan. With every enable low, whether
 with run low or with an empty mask, the idle set keeps the bias lines loaded as a channel does, so the
 length of the break does not matter. The restart bench shows this for stops of 20 ns to 2 us, a 400 ns
 empty mask and the 200 ns break of a 10 MHz clock, and the settling bench after a long idle. Clocks
-below 10 MHz were not run. The level shifters add 0.4 to
+below 10 MHz were not run, nor a stop or a 10 MHz break right after an overloaded channel (the overload
+bench covers the 40 ns break at 50 MHz). The level shifters add 0.4 to
 0.75 ns to a rising enable and 1.6 to 2.2 ns to a falling one (block bench level_flip over the
 crossings, schematic). Settling is counted from the enable edge at the channel.
 

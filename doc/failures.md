@@ -261,9 +261,10 @@ opposite kick comes 40 ns later and cancels them. After a stop of 40 to 240 ns, 
 restart bench read 526 ns at tt with the old idle set, worst after a 240 ns stop, and 446 ns for the
 channel that follows a 200 ns break at 10 MHz (signoff sim, extracted array). IDLE now follows "no enable
 high" at once. The pull-up on ANY is an 8/2 um copy of the PMOS tails (about 5 uA) and the 96 fF delay
-capacitor is gone, so IDLE rises 5 to 6 ns after the last enable falls (idle_block, tt, ss_cold and
-ff_hot) and one tail set conducts at every moment. The restart bench then reads 106 ns at tt after every
-stop and 105 ns at 10 MHz.
+capacitor is gone, so IDLE rises 5 to 6 ns after the last enable falls (idle_block on the schematic,
+tt, ss_cold and ff_hot) and one tail set conducts at every moment. The restart bench then read 106 ns at
+tt after every stop and 105 ns at 10 MHz (signoff sim, extracted array, TIA still with its clamps), and
+96.5 and 96.3 ns in the CI run with the TIA of the section above.
 
 ## make typical stopped at the first miss
 
