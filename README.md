@@ -105,17 +105,17 @@ A few targets stay outside CI because they are long or write committed files:
 | `make plots` | doc/amux_array_layout.png from the GDS |
 | `make gds`, `make rules` | the array's GDS, and LU.b and the wide-metal spacing measured on it by layout/check_rules.py |
 
-Run times on this machine (8 cores): the last clean-clone CI run took 34 min 58 s and 197 CPU-minutes in
-all, with `make typical` running beside it on another clone, and the run before it on the same circuits
-took 38 min 17 s alone. Both are above the 30 minutes that CI aims at. In the last run the signoff run of
-signoff/anode_mux.toml took 32 min 29 s for its benches and 1 min 39 s for the planted faults, and the
-benches used 213 CPU-minutes (240 in the run before), counted for each run from its first to its last
-file in the run folder. That is above the 189 of the run before these changes. The 32 mismatch runs took
-50 of them, the restart bench 43 (9 to 13 minutes a corner), the overload bench 22, the scan 21, the
-settling bench 18, the supply bench 17 at tt and the stability bench 15. signoff starts the benches of
-the project's own rows after every bench of a locked row, so the restart and overload runs started about
-20 minutes in and ended the run (doc/failures.md, section CI over its 30-minute aim). Both runs printed
-the same figures.
+Run times on this machine (8 cores): the last clean-clone CI run, alone on the machine, took 32 min 32 s
+and 203 CPU-minutes in all, above the 30 minutes that CI aims at. Its signoff run of
+signoff/anode_mux.toml took 30 min 14 s for its benches and 1 min 32 s for the planted faults, and the
+benches used 199 CPU-minutes, counted for each run from its first to its last file in the run folder,
+above the 189 of the run before these changes. Two earlier runs of the same circuits took 38 min 17 s
+(240 CPU-minutes in the benches) and 34 min 58 s (213, with `make typical` beside it), and all three
+printed the same figures. The 32 mismatch runs take about 50 of the benches' CPU-minutes, the restart
+bench about 43 (9 to 13 minutes a corner), the overload bench 22, the scan 21, the settling bench 18,
+the supply bench 17 at tt and the stability bench 15. signoff starts the benches of the project's own
+rows after every bench of a locked row, so the restart and overload runs start about 20 minutes in and
+end the run (doc/failures.md, section CI over its 30-minute aim).
 
 `make typical` on a fresh clone with an empty HOME ran all 15 benches at tt one after another in 53 min
 (72 CPU-minutes) and ended with status 0. The stretch noise row missed there, which does not stop it.
