@@ -3,7 +3,7 @@ amux_bias alone: reference voltages and the tail currents they set
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vlt vht vm vdd 0 amux_bias
+xbias ibias vl vh vht vm vdd 0 amux_bias
 
 * one tail of each side, drains held where a live channel puts them
 xtailn dn vl 0 0 sg13_hv_nmos w=60u l=8u ng=6
@@ -16,11 +16,11 @@ op
 let vm_ratio = v(vm)/v(vdd)
 let vl_v = v(vl)
 let vh_drop_v = v(vdd) - v(vh)
-let vlt_v = v(vlt)
+let vha_drop_v = v(vdd) - v(xbias.vha)
 let vht_drop_v = v(vdd) - v(vht)
 let tail_n_ua = -1e6*i(vdn)
 let tail_p_ua = -1e6*i(vdp)
 let bias_ua = -1e6*i(vdd)
-print vm_ratio vl_v vh_drop_v vlt_v vht_drop_v tail_n_ua tail_p_ua bias_ua
+print vm_ratio vl_v vh_drop_v vha_drop_v vht_drop_v tail_n_ua tail_p_ua bias_ua
 .endc
 .end

@@ -3,7 +3,7 @@ anode-mux loop gain of both bus TIAs in each state of use, Tian probe, the real 
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vlt vht vm vdd 0 amux_bias
+xbias ibias vl vh vht vm vdd 0 amux_bias
 
 * channel 3 selected, every input at VM through 1 kOhm
 * The enables are driven at 3.3 V levels here. The level shifters are outside the loops, and their
@@ -38,11 +38,11 @@ xarray inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp
 + enh0 enh1 enh2 enh3 enh4 enh5 enh6 enh7 iop ion vm vl vh vdd 0 amux_array
 
 * receivers, each loop opened between OUT and FB by a Tian probe
-xtiap iop fbp outp vm vht vlt vdd 0 amux_tia
+xtiap iop fbp outp vm vht vdd 0 amux_tia
 vprobep fbp outp dc 0 ac 0
 iprobep 0 fbp dc 0 ac 0
 cloadp outp 0 10p
-xtian ion fbn outn vm vht vlt vdd 0 amux_tia
+xtian ion fbn outn vm vht vdd 0 amux_tia
 vproben fbn outn dc 0 ac 0
 iproben 0 fbn dc 0 ac 0
 cloadn outn 0 10p

@@ -8,15 +8,13 @@ vddref vddref 0 {vdd}
 vm vm 0 {vdd/2}
 xrefp vht vht vddref vddref sg13_hv_pmos w=10u l=2u    ; bias block reference
 iht vht 0 10u
-xrefn vlt vlt 0 0 sg13_hv_nmos w=5u l=2u               ; bias block reference
-ilt vddref vlt 10u
 
 * Bus loads. The extracted array presents 0.164 pF with every enable low and 0.193 pF with a
 * channel on (an AC probe on IOP at 1 to 21 MHz, tt). The light bus is the lighter of the two, the
 * heavy bus twice the heavier.
 
 * light bus, 0.16 pF
-xlight inlight fblight outlight vm vht vlt vdd 0 amux_tia
+xlight inlight fblight outlight vm vht vdd 0 amux_tia
 vprobelight fblight outlight dc 0 ac 1
 iprobelight 0 fblight dc 0 ac 0
 ibiaslight 0 inlight dc 0
@@ -24,7 +22,7 @@ xbuslight inlight 0 cap_cmim w=10.3u l=10.3u           ; 0.16 pF
 xloadlight outlight 0 cap_cmim w=81.6u l=81.6u         ; 10 pF
 
 * heavy bus, 0.39 pF
-xheavy inheavy fbheavy outheavy vm vht vlt vdd 0 amux_tia
+xheavy inheavy fbheavy outheavy vm vht vdd 0 amux_tia
 vprobeheavy fbheavy outheavy dc 0 ac 1
 iprobeheavy 0 fbheavy dc 0 ac 0
 ibiasheavy 0 inheavy dc 0

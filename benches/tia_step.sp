@@ -8,11 +8,9 @@ vddref vddref 0 {vdd}
 vm vm 0 {vdd/2}
 xrefp vht vht vddref vddref sg13_hv_pmos w=10u l=2u    ; bias block reference
 iht vht 0 10u
-xrefn vlt vlt 0 0 sg13_hv_nmos w=5u l=2u               ; bias block reference
-ilt vddref vlt 10u
 
 * device under test, FB tied to OUT as at the top level
-xdut in out out vm vht vlt vdd 0 amux_tia
+xdut in out out vm vht vdd 0 amux_tia
 xbus in 0 cap_cmim w=23.1u l=23.1u                      ; 0.8 pF, the slower bus
 xload out 0 cap_cmim w=81.6u l=81.6u                    ; 10 pF
 

@@ -1,20 +1,24 @@
 * anode-mux bias generator
-.subckt amux_bias IBIAS VL VH VLT VHT VM VDD VSS
+.subckt amux_bias IBIAS VL VH VHT VM VDD VSS
 
 * bench current reference
 xref IBIAS IBIAS VSS VSS sg13_hv_nmos w=5u l=2u        ; 10 uA diode, the master of every NMOS copy
 
-* TIA references
+* TIA reference
 xth1 VHT IBIAS VSS VSS sg13_hv_nmos w=5u l=2u          ; 10 uA into the VHT diode
 xth2 VHT VHT VDD VDD sg13_hv_pmos w=10u l=2u           ; VHT, the TIAs' PMOS unit
-xtl1 VLT VHT VDD VDD sg13_hv_pmos w=10u l=2u           ; 10 uA into the VLT diode
-xtl2 VLT VLT VSS VSS sg13_hv_nmos w=5u l=2u            ; VLT, the TIAs' NMOS unit
+
+* PMOS unit of the NMOS tail reference
+* VHT carries the gates of both TIAs' output stages, and an output leaving a rail kicks it by
+* 25 mV. The VL branch takes its current from a diode of its own, so the kick stays off VL.
+xha1 VHA IBIAS VSS VSS sg13_hv_nmos w=5u l=2u          ; 10 uA into the VHA diode
+xha2 VHA VHA VDD VDD sg13_hv_pmos w=10u l=2u           ; feeds only xnl1 and xnc1
 
 * NMOS tail reference, wide-swing
-xnl1 VL VHT VDD VDD sg13_hv_pmos w=10u l=2u            ; 10 uA into the VL branch
+xnl1 VL VHA VDD VDD sg13_hv_pmos w=10u l=2u            ; 10 uA into the VL branch
 xnl2 VL VCN XN VSS sg13_hv_nmos w=20u l=1u             ; cascode holds XN near the tails' own Vds
 xnl3 XN VL VSS VSS sg13_hv_nmos w=24u l=8u ng=3        ; tail replica, 60/8 scaled to 10 uA
-xnc1 VCN VHT VDD VDD sg13_hv_pmos w=5u l=2u            ; 5 uA into the cascode bias
+xnc1 VCN VHA VDD VDD sg13_hv_pmos w=5u l=2u            ; 5 uA into the cascode bias
 xnc2 VCN VCN VSS VSS sg13_hv_nmos w=1u l=6u            ; weak diode sets XN about 0.35 V
 
 * PMOS tail reference, wide-swing
@@ -31,7 +35,7 @@ xrm2 VM VSS VSS rppd w=0.5u l=300u b=0                  ; matches xrm1
 * decoupling
 xcl VL VSS cap_cmim w=30u l=30u                         ; 1.35 pF on top of the tail gates
 xch VDD VH cap_cmim w=30u l=30u                         ; 1.35 pF on top of the tail gates
-xclt VLT VSS cap_cmim w=30u l=30u                       ; 1.35 pF
+xcha VDD VHA cap_cmim w=30u l=30u                       ; 1.35 pF
 xcht VDD VHT cap_cmim w=30u l=30u                       ; 1.35 pF
 xcm VM VSS cap_cmim w=60u l=60u                         ; 5.4 pF, VM also leaves the block
 

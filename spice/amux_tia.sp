@@ -1,6 +1,6 @@
 * amux_tia: bus transimpedance amplifier, two-stage Miller op-amp with Rf/Cf feedback
 
-.subckt amux_tia IN FB OUT VM VHT VLT VDD VSS
+.subckt amux_tia IN FB OUT VM VHT VDD VSS
 
 * first stage
 xtail tail VHT VDD VDD sg13_hv_pmos w=80u l=2u           ; 8x the VHT reference, 80 uA
