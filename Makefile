@@ -59,29 +59,36 @@ test: all rules pytest signoff pending
 pytest:
 	python3 -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn when both have ended.
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# the whole mux at the typical corner, every bench of the configuration even after a miss
+# the whole mux at the typical corner, every bench side by side, one ngspice thread each
+JOBS ?= $(shell nproc)
 typical: all
-	@failed=""; for bench in $(BENCHES); do \
-	  signoff sim signoff/anode_mux.toml $$bench --corner tt --out build/typical/$$bench || failed="$$failed $$bench"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "make typical: a row missed or a run failed in:$$failed"; exit 1; fi; \
+	@signoff sim signoff/anode_mux.toml $(BENCHES) --corner tt -j $(JOBS) --out build/typical; \
+	status=$$?; echo; cat build/typical/spec/table.md; \
+	if [ $$status -ne 0 ]; then echo "make typical: a row missed or a run failed (table above)"; exit 1; fi; \
 	echo "make typical: every bench ran, and no row that binds missed at tt (a missed stretch row is printed above)"
 
 clean:
 	rm -rf build
 
-# block benches once at the crossings outside the locked corners
-CROSSINGS := ss_cold ss_cold_hv ff_bcs_hot_lv sf_cold ss_bcs_cold ff_wcs_cold
-BLOCK_BENCHES := bias_block channel_block idle_block level_flip level_powerup tia_loop tia_step linearity
-crossings:
-	@status=0; for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
-	  signoff sim benches/blocks.toml $$bench --corner $$corner || status=1; done; done; exit $$status
+# block benches and the whole-circuit stability bench once at the crossings outside the locked
+# corners, side by side
+CROSSINGS := ss_cold,ss_cold_hv,ff_bcs_hot_lv,sf_cold,ss_bcs_cold,ff_wcs_cold
+BLOCK_BENCHES := bias_block channel_block idle_block level_flip level_powerup tia_loop tia_step linearity stability
+crossings: all
+	@signoff sim benches/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings; \
+	status=$$?; echo; cat build/crossings/spec/table.md; exit $$status
 
 # one second of eight tones through the channel model, fitted at tt, recorded in doc/long_scan.md
 long-scan: all

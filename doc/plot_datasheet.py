@@ -211,10 +211,10 @@ def plot_settling(runs):
             raise DatasheetError(f"{run.path('post.log')}: the bench printed no {name}")
 
     # the same edges and end points as benches/settling_post.py
-    _, first_off, up_edge, second_off, down_edge = measure.settling_bench_edges(t, en0, en1, 0.5 * run.vdd)
+    _, first_off, up_edge, second_off, down_edge, down_off = measure.settling_bench_edges(t, en0, en1, 0.5 * run.vdd)
     steps = [
         ("channel 0 to 1, rising", up_edge, first_off - 1e-9, second_off - 10e-9, printed["settle_rise_ns"], "tab:blue"),
-        ("channel 1 to 0, falling", down_edge, second_off - 1e-9, t[-1], printed["settle_fall_ns"], "tab:red"),
+        ("channel 1 to 0, falling", down_edge, second_off - 1e-9, down_off - 10e-9, printed["settle_fall_ns"], "tab:red"),
     ]
 
     start, stop = -60e-9, 400e-9

@@ -99,14 +99,15 @@ def edge_times(t, v, level, rising=True):
 
 
 def settling_bench_edges(t, en0, en1, half):
-    """Enable edges of the settling bench: channel 0 after idle, its fall, channel 1, its fall and
-    channel 0 again."""
+    """Enable edges of the settling bench: channel 0 after idle, its fall, channel 1, its fall,
+    channel 0 again and its fall."""
     idle_edge = edge_time(t, en0, half)
     first_off = edge_time(t, en0, half, after=idle_edge, rising=False)
     up_edge = edge_time(t, en1, half, after=first_off)
     second_off = edge_time(t, en1, half, after=up_edge, rising=False)
     down_edge = edge_time(t, en0, half, after=second_off)
-    return idle_edge, first_off, up_edge, second_off, down_edge
+    down_off = edge_time(t, en0, half, after=down_edge, rising=False)
+    return idle_edge, first_off, up_edge, second_off, down_edge, down_off
 
 
 def settling_time(t, v, start, final, initial, tolerance, stop=None):

@@ -58,43 +58,107 @@ def test_channels_ok_negative_slope_is_zero():
     assert scan.channels_ok(scan.INPUTS, -5 * scan.INPUTS)[0] == 0
 
 
-# settling, from a synthetic waveform with a known answer
+# settling, from a synthetic waveform that follows the deck's schedule
+# Channel 0 sits at -1 V and channel 1 at +1 V (2.6 V in its overloaded slot). The output decays
+# to zero with 40 ns after each slot.
 
-def settling_waveform(tau_rise, tau_fall):
-    t = np.arange(0, 11.7e-6, 0.2e-9)
-    edges = [(5.06e-6, 7.26e-6), (7.30e-6, 9.50e-6), (9.54e-6, 11.74e-6)]
-    levels = [-1.0, 1.0, -1.0]
-    en0 = np.zeros_like(t)
-    en1 = np.zeros_like(t)
+SETTLING_SLOTS = [(0, 1060, 3260), (1, 3300, 5500), (0, 5540, 7740), (1, 7780, 7940), (0, 8000, 8520),
+                  (1, 8560, 10720), (0, 10840, 11360), (1, 11400, 11560), (0, 11840, 12360), (1, 12400, 12560),
+                  (0, 13200, 13720), (1, 13760, 13920), (0, 15960, 16480), (1, 16520, 16720), (0, 17120, 17640),
+                  (1, 17680, 17920), (0, 18120, None)]
+# The full-scale steps start 40 ns into the decay of the slot before, so a fraction (1 + 1/e)/2 of the
+# step is left to settle.
+STEP_LEFT = 1000 * (1 + math.exp(-1)) / 2
+RESTART_NAMES = ["restart_20ns", "overload_80ns", "restart_240ns", "restart_600ns", "restart_2us", "empty_mask",
+                 "settle_10mhz"]
+
+
+def settling_waveform(taus=None, slots=SETTLING_SLOTS):
+    """taus maps the index of a slot in slots to its time constant; every other slot takes 16 ns."""
+    taus = taus or {}
+    t = np.arange(0, 18700.5, 1.0) * 1e-9
+    enables = {0: np.zeros_like(t), 1: np.zeros_like(t)}
+    events = []
+    for index, (channel, on, off) in enumerate(slots):
+        end = t[-1] + 1e-9 if off is None else off * 1e-9
+        enables[channel][(t >= on * 1e-9) & (t < end)] = 3.3
+        level = -1.0 if channel == 0 else (2.6 if on == 8560 else 1.0)
+        events.append((on * 1e-9, level, taus.get(index, 16e-9)))
+        if off is not None:
+            events.append((off * 1e-9, 0.0, 40e-9))
     vout = np.zeros_like(t)
-    for (on, off), level, enable, tau in zip(edges, levels, (en0, en1, en0), (10e-9, tau_rise, tau_fall)):
-        enable[(t >= on) & (t < off)] = 3.3
-    for (on, _), level, tau in zip(edges, levels, (10e-9, tau_rise, tau_fall)):
-        start = np.interp(on, t, vout)
-        after = t >= on
-        vout[after] = level + (start - level) * np.exp(-(t[after] - on) / tau)
-    return {"time": t, "vout": vout, "en0": en0, "en1": en1, "vl": np.zeros_like(t), "vh": np.zeros_like(t)}
+    for index, (start, level, tau) in enumerate(events):
+        stop = events[index + 1][0] if index + 1 < len(events) else t[-1] + 1e-9
+        segment = (t >= start) & (t < stop)
+        begin = vout[t < start][-1]
+        vout[segment] = level + (begin - level) * np.exp(-(t[segment] - start) / tau)
+    return {"time": t, "vout": vout, "en0": enables[0], "en1": enables[1]}
+
+
+def settling_figures(tmp_path, data):
+    write_table(tmp_path / "settling.txt", data)
+    result = run_post("settling_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
 
 
 def test_settling_post_known(tmp_path):
-    write_table(tmp_path / "settling.txt", settling_waveform(16e-9, 8e-9))
-    result = run_post("settling_post", tmp_path)
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    assert values["settle_rise_ns"] == pytest.approx(16 * math.log(1000), rel=0.02)
-    assert values["settle_fall_ns"] == pytest.approx(8 * math.log(1000), rel=0.02)
+    values = settling_figures(tmp_path, settling_waveform({0: 10e-9, 1: 20e-9, 2: 8e-9, 6: 30e-9}))
+    assert values["settle_idle_ns"] == pytest.approx(10 * math.log(1000), rel=0.02)
+    assert values["settle_rise_ns"] == pytest.approx(20 * math.log(STEP_LEFT), rel=0.02)
+    assert values["settle_fall_ns"] == pytest.approx(8 * math.log(STEP_LEFT), rel=0.02)
     assert values["settle_ns"] == pytest.approx(values["settle_rise_ns"])
+    assert values["step_v"] == pytest.approx(2.0, rel=1e-3)
+    assert values["overload_80ns_ns"] == pytest.approx(30 * math.log(1000), rel=0.02)
+    assert values["restart_ns"] == pytest.approx(values["overload_80ns_ns"])
+    for name in RESTART_NAMES:
+        if name != "overload_80ns":
+            assert values[f"{name}_ns"] == pytest.approx(16 * math.log(1000), rel=0.02)
 
 
 def test_settling_post_worst_in_both_orders(tmp_path):
-    write_table(tmp_path / "settling.txt", settling_waveform(8e-9, 16e-9))
-    values = figures(run_post("settling_post", tmp_path).stdout)
-    assert values["settle_ns"] == pytest.approx(16 * math.log(1000), rel=0.02)
+    values = settling_figures(tmp_path, settling_waveform({1: 8e-9, 2: 20e-9}))
+    assert values["settle_ns"] == pytest.approx(20 * math.log(STEP_LEFT), rel=0.02)
     assert values["settle_ns"] == pytest.approx(values["settle_fall_ns"])
 
 
+def test_settling_post_restart_worst_in_both_orders(tmp_path):
+    values = settling_figures(tmp_path, settling_waveform({12: 40e-9, 14: 25e-9}))
+    assert values["restart_ns"] == pytest.approx(40 * math.log(1000), rel=0.02)
+    assert values["restart_ns"] == pytest.approx(values["restart_2us_ns"])
+    values = settling_figures(tmp_path, settling_waveform({12: 25e-9, 14: 40e-9}))
+    assert values["restart_ns"] == pytest.approx(values["empty_mask_ns"])
+
+
+def test_settling_post_slow_clock_kept_apart(tmp_path):
+    values = settling_figures(tmp_path, settling_waveform({16: 30e-9}))
+    assert values["settle_10mhz_ns"] == pytest.approx(30 * math.log(1000), rel=0.02)
+    assert values["restart_ns"] == pytest.approx(16 * math.log(1000), rel=0.02)
+
+
+@pytest.mark.parametrize("slots, named", [
+    ([slot for slot in SETTLING_SLOTS if slot[1] != 13200], "MeasureError"),
+    (SETTLING_SLOTS[:-2] + [(1, 17680, 18080), (0, 18120, None)], "settle_10mhz"),
+    (SETTLING_SLOTS[:5] + [(1, 8560, 10780), (0, 10840, 11360)] + SETTLING_SLOTS[7:], "overload_80ns"),
+], ids=["missing_edge", "clock_not_slowed", "stop_too_short"])
+def test_settling_post_schedule_broken(tmp_path, slots, named):
+    write_table(tmp_path / "settling.txt", settling_waveform(slots=slots))
+    result = run_post("settling_post", tmp_path)
+    assert result.returncode != 0
+    assert named in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_settling_post_never_settles(tmp_path):
+    write_table(tmp_path / "settling.txt", settling_waveform({12: 200e-9}))
+    result = run_post("settling_post", tmp_path)
+    assert result.returncode != 0
+    assert "restart_2us" in result.stderr
+    assert " = " not in result.stdout
+
+
 def test_settling_post_missing_edge(tmp_path):
-    data = settling_waveform(16e-9, 8e-9)
+    data = settling_waveform()
     data["en1"][:] = 0
     write_table(tmp_path / "settling.txt", data)
     result = run_post("settling_post", tmp_path)
@@ -151,81 +215,3 @@ def test_crosstalk_post_known(tmp_path):
     assert values["error_rise_pct"] == pytest.approx(0.1)
     assert values["error_fall_pct"] == pytest.approx(0.15)
     assert values["error_pct"] == pytest.approx(0.15)
-
-
-# restart, from a synthetic scan that follows the deck's schedule
-
-RESTART_SLOTS = [(0, 80, 280), (1, 320, 480), (0, 540, 1060), (1, 1100, 1260), (0, 1380, 1900),
-                 (1, 1940, 2100), (0, 2380, 2900), (1, 2940, 3100), (0, 3740, 4260), (1, 4300, 4460),
-                 (0, 6500, 7020), (1, 7060, 7260), (0, 7660, 8180), (1, 8220, 8460), (0, 8660, None)]
-
-
-def restart_waveform(taus, slots=RESTART_SLOTS):
-    """Channel 0 at +1 V and channel 1 at -1 V, with taus[k] for the k-th channel 0 slot after the first."""
-    t = np.arange(0, 10910.5, 1.0) * 1e-9
-    enables = {0: np.zeros_like(t), 1: np.zeros_like(t)}
-    events = []
-    channel0_count = 0
-    for channel, on, off in slots:
-        end = t[-1] + 1e-9 if off is None else off * 1e-9
-        enables[channel][(t >= on * 1e-9) & (t < end)] = 3.3
-        if channel == 0:
-            tau = 10e-9 if channel0_count == 0 else taus[channel0_count - 1]
-            channel0_count += 1
-        else:
-            tau = 10e-9
-        events.append((on * 1e-9, 1.0 if channel == 0 else -1.0, tau))
-        if off is not None:
-            events.append((off * 1e-9, 0.0, 40e-9))
-    vout = np.zeros_like(t)
-    for index, (start, level, tau) in enumerate(events):
-        stop = events[index + 1][0] if index + 1 < len(events) else t[-1] + 1e-9
-        segment = (t >= start) & (t < stop)
-        begin = vout[t < start][-1]
-        vout[segment] = level + (begin - level) * np.exp(-(t[segment] - start) / tau)
-    return {"time": t, "vout": vout, "en0": enables[0], "en1": enables[1]}
-
-
-def test_restart_post_known(tmp_path):
-    taus = [16e-9] * 7
-    taus[2] = 30e-9
-    write_table(tmp_path / "restart.txt", restart_waveform(taus))
-    result = run_post("restart_post", tmp_path)
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    assert values["restart_ns"] == pytest.approx(30 * math.log(1000), rel=0.02)
-    assert values["restart_240ns_ns"] == pytest.approx(values["restart_ns"])
-    for name in ("restart_20ns_ns", "restart_80ns_ns", "restart_600ns_ns", "restart_2us_ns", "empty_mask_ns",
-                 "settle_10mhz_ns"):
-        assert values[name] == pytest.approx(16 * math.log(1000), rel=0.02)
-    assert values["step_v"] == pytest.approx(1 + math.exp(-200 / 40), rel=1e-3)
-
-
-def test_restart_post_empty_mask_is_the_worst(tmp_path):
-    taus = [16e-9] * 7
-    taus[5] = 40e-9
-    write_table(tmp_path / "restart.txt", restart_waveform(taus))
-    values = figures(run_post("restart_post", tmp_path).stdout)
-    assert values["restart_ns"] == pytest.approx(40 * math.log(1000), rel=0.02)
-
-
-@pytest.mark.parametrize("slots, taus, named", [
-    ([slot for slot in RESTART_SLOTS if slot[1] != 3740], [16e-9] * 6, "MeasureError"),
-    (RESTART_SLOTS[:-2] + [(1, 8220, 8420), (0, 8460, None)], [16e-9] * 7, "settle_10mhz"),
-], ids=["missing_edge", "clock_not_slowed"])
-def test_restart_post_schedule_broken(tmp_path, slots, taus, named):
-    write_table(tmp_path / "restart.txt", restart_waveform(taus, slots))
-    result = run_post("restart_post", tmp_path)
-    assert result.returncode != 0
-    assert named in result.stderr
-    assert " = " not in result.stdout
-
-
-def test_restart_post_never_settles(tmp_path):
-    taus = [16e-9] * 7
-    taus[4] = 200e-9
-    write_table(tmp_path / "restart.txt", restart_waveform(taus))
-    result = run_post("restart_post", tmp_path)
-    assert result.returncode != 0
-    assert "restart_2us" in result.stderr
-    assert " = " not in result.stdout
