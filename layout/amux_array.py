@@ -360,8 +360,10 @@ class Plan:
         self.top = self.rails_p[-1] + TAP
         self.well_top = self.top + WELL_ENCLOSURE
         # Metal5 lines along the row: bias and enables over the NMOS tails, VH over the PMOS tails
-        self.m5 = {"VL": 2.0, "VM": 3.0}
-        self.m5.update({f"EN{k}": 4.0 + k for k in range(8)})
+        # A VSS line separates VM from the enables. Without it EN0 ran beside VM over the whole
+        # row, and its 57 fF kicked VM by about 10 mV at every edge of channel 0.
+        self.m5 = {"VL": 2.0, "VM": 3.0, "SHIELD": 4.0}
+        self.m5.update({f"EN{k}": 5.0 + k for k in range(8)})
         self.m5["VH"] = self.p_tail_edges[-1] - self.p_tail / 2
         self.m5_width = 0.5
 
@@ -627,6 +629,8 @@ def row_end(kit, plan, sizes, name, inner):
         row = Row(sheet, channel, kind, edge, up, depth, rail_net, {}, {})
         row.add(x, device, [rail_net] * 2, [rail_net], dummy=True)
         row.finish()
+    # shield down to the VSS strap
+    sheet.stack(0.2, plan.m5["SHIELD"], 1, 5)
     return sheet
 
 
