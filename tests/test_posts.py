@@ -229,3 +229,97 @@ def test_restart_post_never_settles(tmp_path):
     assert result.returncode != 0
     assert "restart_2us" in result.stderr
     assert " = " not in result.stdout
+
+
+# overload_stop, from a synthetic run that follows the deck's schedule
+
+OVERLOAD_STOP_SLOTS = [(0, 80, 2280), (1, 2400, 4600), (0, 4640, 6840), (1, 7120, 9320), (0, 9360, 11560),
+                       (1, 11600, None)]
+
+
+def overload_stop_waveform(taus, slots=OVERLOAD_STOP_SLOTS, overload=3.2, vm_kicks=(0.0, 0.0, 0.0)):
+    """Channel 0 at overload and channel 1 at -1 V, with taus[k] for the k-th channel 1 slot, and VM
+    kicked down by vm_kicks[k] (relaxing over 1 us) as the k-th channel 0 slot ends."""
+    t = np.arange(0, 13790.5, 1.0) * 1e-9
+    enables = {0: np.zeros_like(t), 1: np.zeros_like(t)}
+    events = []
+    vm = np.full_like(t, 1.65)
+    channel1_count = 0
+    channel0_count = 0
+    for channel, on, off in slots:
+        end = t[-1] + 1e-9 if off is None else off * 1e-9
+        enables[channel][(t >= on * 1e-9) & (t < end)] = 3.3
+        if channel == 1:
+            events.append((on * 1e-9, -1.0, taus[channel1_count]))
+            channel1_count += 1
+        else:
+            events.append((on * 1e-9, overload, 10e-9))
+            if off is not None:
+                after = t >= off * 1e-9
+                vm[after] -= vm_kicks[channel0_count] * np.exp(-(t[after] - off * 1e-9) / 1e-6)
+            channel0_count += 1
+        if off is not None:
+            events.append((off * 1e-9, 0.0, 20e-9))
+    vout = np.zeros_like(t)
+    for index, (start, level, tau) in enumerate(events):
+        stop = events[index + 1][0] if index + 1 < len(events) else t[-1] + 1e-9
+        segment = (t >= start) & (t < stop)
+        begin = vout[t < start][-1]
+        vout[segment] = level + (begin - level) * np.exp(-(t[segment] - start) / tau)
+    return {"time": t, "vout": vout, "en0": enables[0], "en1": enables[1], "vm": vm, "vl": np.zeros_like(t)}
+
+
+def test_overload_stop_post_known(tmp_path):
+    write_table(tmp_path / "overload_stop.txt", overload_stop_waveform([16e-9, 30e-9, 20e-9],
+                                                                       vm_kicks=(0.01, 0.02, 0.005)))
+    result = run_post("overload_stop_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # stops start from the idle output (about 0 V), the scan from the overloaded one
+    assert values["stop_80ns_ns"] == pytest.approx(16 * math.log(1000), rel=0.02)
+    assert values["stop_240ns_ns"] == pytest.approx(30 * math.log(1000), rel=0.02)
+    assert values["scan_ns"] == pytest.approx(20 * math.log(1000), rel=0.02)
+    assert values["settle_ns"] == pytest.approx(values["stop_240ns_ns"])
+    assert values["stop_240ns_error_250ns_mv"] == pytest.approx(1e3 * math.exp(-250 / 30), rel=0.02)
+    assert values["scan_overload_v"] == pytest.approx(3.2, rel=1e-3)
+    # VM 250 ns after the channel 1 edge, against its value at the end of the slot
+    assert values["stop_80ns_vm_250ns_mv"] == pytest.approx(-10 * (math.exp(-370 / 1000) - math.exp(-2310 / 1000)),
+                                                            rel=0.01)
+    assert values["stop_240ns_vm_250ns_mv"] == pytest.approx(-20 * (math.exp(-530 / 1000) - math.exp(-2470 / 1000)),
+                                                             rel=0.01)
+    assert values["scan_vl_250ns_mv"] == 0
+
+
+def test_overload_stop_post_worst_in_both_orders(tmp_path):
+    for taus in ([40e-9, 16e-9, 16e-9], [16e-9, 16e-9, 40e-9]):
+        write_table(tmp_path / "overload_stop.txt", overload_stop_waveform(taus))
+        values = figures(run_post("overload_stop_post", tmp_path).stdout)
+        assert values["settle_ns"] == pytest.approx(max(values["stop_80ns_ns"], values["scan_ns"]))
+        assert values["settle_ns"] > 200
+
+
+@pytest.mark.parametrize("slots, overload, named", [
+    ([slot for slot in OVERLOAD_STOP_SLOTS if slot[1] != 4640], 3.2, "MeasureError"),
+    (OVERLOAD_STOP_SLOTS[:3] + [(1, 6960, 9320)] + OVERLOAD_STOP_SLOTS[4:], 3.2, "stop_240ns"),
+    (OVERLOAD_STOP_SLOTS, 1.0, "not overloaded"),
+], ids=["missing_edge", "short_stop", "not_overloaded"])
+def test_overload_stop_post_schedule_broken(tmp_path, slots, overload, named):
+    write_table(tmp_path / "overload_stop.txt", overload_stop_waveform([16e-9] * 3, slots, overload))
+    result = run_post("overload_stop_post", tmp_path)
+    assert result.returncode != 0
+    assert named in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_overload_stop_post_slow_tail(tmp_path):
+    # the final value comes 2.19 us after the edge, where a 400 ns tail still leaves 0.42%
+    write_table(tmp_path / "overload_stop.txt", overload_stop_waveform([16e-9, 400e-9, 16e-9]))
+    values = figures(run_post("overload_stop_post", tmp_path).stdout)
+    left = math.exp(-2190 / 400)
+    assert values["settle_ns"] == pytest.approx(400 * math.log(1 / (left + 1e-3 * (1 - left))), rel=0.02)
+
+
+def test_overload_stop_post_missing_file(tmp_path):
+    result = run_post("overload_stop_post", tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
