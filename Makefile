@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/anode_mux.toml)
 
-.PHONY: all rtl gates gds flow rules plots datasheet-plots long-scan test pytest signoff pending typical crossings clean
+.PHONY: all rtl gates gds flow rules plots datasheet-plots long-scan interface test pytest signoff pending typical crossings clean
 
 all: rtl gates gds
 
@@ -48,6 +48,15 @@ datasheet-plots: rtl gds
 	python3 doc/plot_datasheet.py build/datasheet
 	signoff sim signoff/anode_mux.toml linearity --corner tt --at vdd=3.0,3.6 -j 2 --out build/datasheet_figures/supply
 	signoff sim signoff/anode_mux.toml linearity --corner tt --at cm=-0.3,0.3 -j 2 --out build/datasheet_figures/common_mode
+
+# the front end's side of the mux: the charge that the inputs draw at enable edges at every locked
+# corner, and settling at tt and the slow corners with 280 and 300 kOhm in every input leg, the two
+# ends of the bracket on the largest source resistance
+interface: all
+	signoff sim benches/interface.toml input_charge --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/interface/input_charge
+	signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=280000 -j 2 --out build/interface/rsource_280k
+	@echo "300 kOhm ends the bracket: the settling row must miss there at one corner at least"
+	-signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=300000 -j 2 --out build/interface/rsource_300k
 
 # the project's own measurement of LU.b and the wide-metal spacing
 rules: build/gds/amux_array.gds

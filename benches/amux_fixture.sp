@@ -1,6 +1,7 @@
 * anode-mux sources and loads around the top level
-* Each channel's front end drives VM +/- D/2 through 1 kOhm. The ADC loads each output with 10 pF.
-.subckt amux_fixture D0 D1 D2 D3 D4 D5 D6 D7 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 OUTP OUTN VM VDD VDDD VSS cm=0
+* Each channel's front end drives VM +/- D/2 through rsource (1 kOhm unless set). The ADC loads each
+* output with 10 pF.
+.subckt amux_fixture D0 D1 D2 D3 D4 D5 D6 D7 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 OUTP OUTN VM VDD VDDD VSS cm=0 rsource=1k
 b0p S0P VSS v=v(VM)+{cm}+0.5*v(D0,VSS)
 b0n S0N VSS v=v(VM)+{cm}-0.5*v(D0,VSS)
 b1p S1P VSS v=v(VM)+{cm}+0.5*v(D1,VSS)
@@ -17,22 +18,22 @@ b6p S6P VSS v=v(VM)+{cm}+0.5*v(D6,VSS)
 b6n S6N VSS v=v(VM)+{cm}-0.5*v(D6,VSS)
 b7p S7P VSS v=v(VM)+{cm}+0.5*v(D7,VSS)
 b7n S7N VSS v=v(VM)+{cm}-0.5*v(D7,VSS)
-rs0p S0P INP0 1k
-rs0n S0N INN0 1k
-rs1p S1P INP1 1k
-rs1n S1N INN1 1k
-rs2p S2P INP2 1k
-rs2n S2N INN2 1k
-rs3p S3P INP3 1k
-rs3n S3N INN3 1k
-rs4p S4P INP4 1k
-rs4n S4N INN4 1k
-rs5p S5P INP5 1k
-rs5n S5N INN5 1k
-rs6p S6P INP6 1k
-rs6n S6N INN6 1k
-rs7p S7P INP7 1k
-rs7n S7N INN7 1k
+rs0p S0P INP0 {rsource}
+rs0n S0N INN0 {rsource}
+rs1p S1P INP1 {rsource}
+rs1n S1N INN1 {rsource}
+rs2p S2P INP2 {rsource}
+rs2n S2N INN2 {rsource}
+rs3p S3P INP3 {rsource}
+rs3n S3N INN3 {rsource}
+rs4p S4P INP4 {rsource}
+rs4n S4N INN4 {rsource}
+rs5p S5P INP5 {rsource}
+rs5n S5N INN5 {rsource}
+rs6p S6P INP6 {rsource}
+rs6n S6N INN6 {rsource}
+rs7p S7P INP7 {rsource}
+rs7n S7N INN7 {rsource}
 ibias VDD IBIAS 10u
 cloadp OUTP VSS 10p
 cloadn OUTN VSS 10p

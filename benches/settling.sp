@@ -2,9 +2,12 @@ anode-mux settling between full-scale channels, after a long idle and both ways
 .include benches/fixture.sp
 .include benches/sequencer_cosim.sp
 
+* source resistance of every input leg, for sweeps with --at rsource=...
+.param rsource=1k
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 xfix d0 d1 d2 d3 d4 d5 d6 d7 en0 en1 en2 en3 en4 en5 en6 en7 outp outn vm vdd vddd 0 amux_fixture
++ rsource={rsource}
 
 * channel 0 at negative and channel 1 at positive full scale
 vd0 d0 0 -0.2

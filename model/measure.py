@@ -149,6 +149,19 @@ def step_settling(t, v, edge, initial_time, final_time, tolerance, final_after):
     return settling_time(t, v, edge, final, initial, tolerance, final_time), final - initial
 
 
+def integral(t, y, start, stop):
+    """Trapezoidal integral of y from start to stop, with both ends interpolated."""
+    t, y = _checked(t, y, 2)
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"the interval {start} to {stop} is empty or outside the data")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
 def gain_sigma_pct(gains):
     """Standard deviation (n-1) of the channel gains in % of their mean, over c4(8)."""
     gains = np.asarray(gains, float)

@@ -231,3 +231,26 @@ def test_step_settling_final_too_soon():
     t, v = exponential_step(-1.0, 1.0, 16e-9, 100e-9)
     with pytest.raises(measure.MeasureError):
         measure.step_settling(t, v, 100e-9, 99e-9, 1.5e-6, 1e-3, 2e-6)
+
+
+# integral
+
+def test_integral_exponential():
+    t = np.linspace(0, 5e-6, 50001)
+    y = 2e-6 * np.exp(-t / 0.5e-6)
+    assert measure.integral(t, y, 0, 5e-6) == pytest.approx(1e-12 * (1 - math.exp(-10)), rel=1e-5)
+
+
+def test_integral_interpolates_both_ends():
+    t = np.linspace(0, 1, 11)
+    assert measure.integral(t, 3 * t, 0.25, 0.75) == pytest.approx(0.75)
+    assert measure.integral(t, -3 * t, 0.25, 0.75) == pytest.approx(-0.75)
+
+
+def test_integral_rejects_bad_interval():
+    t = np.linspace(0, 1, 11)
+    for start, stop in ((-0.1, 0.5), (0.5, 1.1), (0.6, 0.4)):
+        with pytest.raises(measure.MeasureError):
+            measure.integral(t, t, start, stop)
+    with pytest.raises(measure.MeasureError):
+        measure.integral(t[::-1], t, 0.2, 0.4)

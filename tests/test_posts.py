@@ -229,3 +229,115 @@ def test_restart_post_never_settles(tmp_path):
     assert result.returncode != 0
     assert "restart_2us" in result.stderr
     assert " = " not in result.stdout
+
+
+# input charge, from pulses of known charge at the deck's edges
+
+CHARGE_EDGES = {3: (1.001e-6, 2.201e-6), 4: (3.401e-6, 4.601e-6)}
+CHARGES_FC = {("inp", 3): (27.0, -31.0), ("inn", 3): (30.0, -34.0),
+              ("inp", 4): (11.0, -12.0), ("inn", 4): (45.0, -44.0)}
+
+
+def charge_pulse(t, edge, charge, fast=1e-9, slow=5e-9):
+    """Current that starts at edge and carries charge, rising with fast and falling with slow."""
+    after = np.clip(t - edge, 0, None)
+    return charge / (slow - fast) * (np.exp(-after / slow) - np.exp(-after / fast))
+
+
+def charge_waveform(slow_tail=None, stop=5.8e-6):
+    edges = [edge for pair in CHARGE_EDGES.values() for edge in pair]
+    fine = [np.arange(edge - 30e-9, edge + 200e-9, 0.05e-9) for edge in edges]
+    t = np.unique(np.round(np.concatenate([np.arange(0, stop, 5e-9), *fine, [stop]]), 13))
+    t = t[t <= stop]
+    columns = {"time": t}
+    for (side, channel), (rise, fall) in CHARGES_FC.items():
+        current = (charge_pulse(t, CHARGE_EDGES[channel][0], rise * 1e-15)
+                   + charge_pulse(t, CHARGE_EDGES[channel][1], fall * 1e-15))
+        if slow_tail == (side, channel):
+            current += charge_pulse(t, CHARGE_EDGES[channel][0], 5e-15, fast=1e-9, slow=0.5e-6)
+        columns[f"{side}{channel}"] = current
+    for channel, (on, off) in CHARGE_EDGES.items():
+        columns[f"en{channel}"] = np.interp(t, [0, on - 0.5e-9, on + 0.5e-9, off - 0.5e-9, off + 0.5e-9, 1],
+                                            [0, 0, 3.3, 3.3, 0, 0])
+    return columns
+
+
+def test_input_charge_post_known(tmp_path):
+    write_table(tmp_path / "input_charge.txt", charge_waveform())
+    result = run_post("input_charge_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    for (side, channel), (rise, fall) in CHARGES_FC.items():
+        case = "zero" if channel == 3 else "full"
+        assert values[f"charge_rise_{side}_{case}_fc"] == pytest.approx(rise, rel=1e-3)
+        assert values[f"charge_fall_{side}_{case}_fc"] == pytest.approx(fall, rel=1e-3)
+    assert values["charge_tail_fc"] < 1e-3
+    assert values["charge_net_fc"] == pytest.approx(4.0, rel=1e-3)
+    peak = 45e-15 / 4e-9 * (np.exp(-math.log(5) / 4) - np.exp(-5 * math.log(5) / 4))
+    assert values["peak_current_ua"] == pytest.approx(peak * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("slow_tail", [("inp", 3), ("inn", 4)])
+def test_input_charge_post_tail_on_any_input(tmp_path, slow_tail):
+    write_table(tmp_path / "input_charge.txt", charge_waveform(slow_tail))
+    values = figures(run_post("input_charge_post", tmp_path).stdout)
+    assert values["charge_tail_fc"] == pytest.approx(5 * (math.exp(-1) - math.exp(-2)), rel=0.01)
+
+
+def test_input_charge_post_missing_edge(tmp_path):
+    data = charge_waveform()
+    data["en4"][:] = 0
+    write_table(tmp_path / "input_charge.txt", data)
+    result = run_post("input_charge_post", tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_input_charge_post_run_too_short(tmp_path):
+    write_table(tmp_path / "input_charge.txt", charge_waveform(stop=5.4e-6))
+    result = run_post("input_charge_post", tmp_path)
+    assert result.returncode != 0
+    assert "leaves the run" in result.stderr
+
+
+def test_input_charge_post_missing_file(tmp_path):
+    result = run_post("input_charge_post", tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+# noise operating point
+
+NOISE_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+input_uvrms = 1.1336895851e+01
+"""
+
+
+def test_noise_post_dc_search(tmp_path):
+    (tmp_path / "run.log").write_text(NOISE_LOG)
+    result = run_post("noise_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+
+def test_noise_post_transient_start(tmp_path):
+    log = NOISE_LOG.replace("Note: Source stepping completed",
+                            "Warning: source stepping failed\nNote: Transient op started\n"
+                            "Note: Transient op finished successfully")
+    (tmp_path / "run.log").write_text(log)
+    result = run_post("noise_post", tmp_path)
+    assert result.returncode != 0
+    assert "transient start" in result.stderr
+
+
+def test_noise_post_no_figure(tmp_path):
+    (tmp_path / "run.log").write_text(NOISE_LOG.replace("input_uvrms = 1.1336895851e+01\n", ""))
+    assert run_post("noise_post", tmp_path).returncode != 0
+
+
+def test_noise_post_missing_log(tmp_path):
+    assert run_post("noise_post", tmp_path).returncode != 0

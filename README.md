@@ -101,6 +101,7 @@ A few targets stay outside CI because they are long or write committed files:
 | `make crossings` | every block bench of benches/blocks.toml once on the schematic at the crossings outside the locked corners (slow and cold at 3.6 V, fast and hot at 3.0 V with bcs passives, skewed devices when cold, rppd against transistors), recorded in doc/design_review.rst |
 | `make long-scan` | the model bench at tt, then one second of eight tones through the channel model, recorded in doc/long_scan.md |
 | `make datasheet-plots` | the whole-circuit runs behind the datasheet and its four plots (doc/plot_datasheet.py) |
+| `make interface` | the charge that the inputs draw at enable edges (benches/input_charge.sp) at every locked corner, and the settling bench with 280 and 300 kOhm in every input leg at tt, ss_cold and ss_hot, into build/interface |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow |
 | `make plots` | doc/amux_array_layout.png from the GDS |
 | `make gds`, `make rules` | the array's GDS, and LU.b and the wide-metal spacing measured on it by layout/check_rules.py |
