@@ -2,9 +2,12 @@ anode-mux settling after a long idle, both ways, after stops of the scan, an ove
 .include benches/fixture.sp
 .include benches/sequencer_cosim.sp
 
+* source resistance of every input leg, for sweeps with --at rsource=...
+.param rsource=1k
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 xfix d0 d1 d2 d3 d4 d5 d6 d7 en0 en1 en2 en3 en4 en5 en6 en7 outp outn vm vdd vddd 0 amux_fixture
++ rsource={rsource}
 
 * channel 0 at negative and channel 1 at positive full scale
 * Channel 1 is overloaded at 0.8 V for its slot before the 80 ns stop. Its input moves in the gaps
