@@ -55,8 +55,9 @@ datasheet-plots: rtl gds
 interface: all
 	signoff sim benches/interface.toml input_charge --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/interface/input_charge
 	signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=280000 -j 2 --out build/interface/rsource_280k
-	@echo "300 kOhm ends the bracket: the settling row must miss there at one corner at least"
-	-signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=300000 -j 2 --out build/interface/rsource_300k
+	@echo "300 kOhm ends the bracket, so a settling row must miss there at one corner at least"
+	signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=300000 -j 2 \
+	  --out build/interface/rsource_300k; grep -q missed build/interface/rsource_300k/spec/table.md
 
 # the project's own measurement of LU.b and the wide-metal spacing
 rules: build/gds/amux_array.gds
