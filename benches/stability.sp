@@ -38,14 +38,16 @@ xarray inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp
 + enh0 enh1 enh2 enh3 enh4 enh5 enh6 enh7 iop ion vm vl vh vdd 0 amux_array
 
 * receivers, each loop opened between OUT and FB by a Tian probe
+* ADC load, 10 pF while it tracks, for sweeps of 1 to 20 pF with --at cload=...
+.param cload=10p
 xtiap iop fbp outp vm vht vdd 0 amux_tia
 vprobep fbp outp dc 0 ac 0
 iprobep 0 fbp dc 0 ac 0
-cloadp outp 0 10p
+cloadp outp 0 {cload}
 xtian ion fbn outn vm vht vdd 0 amux_tia
 vproben fbn outn dc 0 ac 0
 iproben 0 fbn dc 0 ac 0
-cloadn outn 0 10p
+cloadn outn 0 {cload}
 
 * The enable level reaches the control section as a vector, without an operating point.
 .csparam vdd_level = {vdd}

@@ -128,7 +128,7 @@ end the run (doc/failures.md, section CI over its 30-minute aim).
 | amux_channel | spice/amux_channel.sp | complementary input pairs (PMOS in the VDD well), four tails, two transfer gates, tail and drain enable switches, parking switches, ENB inverter |
 | amux_idle | spice/amux_idle.sp | a spare tail set, off the bus, that conducts whenever no enable is high |
 | amux_array | spice/amux_array.sp, layout/amux_array.py | eight channels and the idle set on IOP/ION, drawn at a 60 um pitch (562 x 155 um) |
-| amux_tia | spice/amux_tia.sp | two-stage Miller op-amp with Rf 40 kOhm, Cf 0.4 pF, nulling resistor and VM decoupling, no clamps |
+| amux_tia | spice/amux_tia.sp | two-stage op-amp with a cascoded first stage and Cc returned to the cascode source, Rf 40 kOhm, Cf 0.4 pF and VM decoupling, no clamps |
 | amux_level | spice/amux_level.sp | 1.2 V to 3.3 V level shifter that wakes with its output low |
 | anode_mux | spice/anode_mux.sp | top level |
 | amux_sequencer | rtl/amux_sequencer.sv | one-hot scan with a two-cycle break before every channel |

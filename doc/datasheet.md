@@ -34,7 +34,7 @@ Every figure below was simulated with them.
 | amux_bias | cascoded mirrors from IBIAS for the tail gates VL and VH and the TIA biases VLT and VHT, and VM from an rppd divider (0.500 VDD) |
 | amux_channel | complementary input pairs, one simple tail per input transistor, a CMOS transfer gate between the sources of each pair, tail and drain enable switches |
 | amux_idle | a spare tail set, off the bus, that conducts whenever no enable is high (from about 5 ns after the last enable falls), so the bias lines carry the same tail charge through every break |
-| amux_tia | two-stage Miller op-amp with Rf = 40 kOhm (rppd) and Cf = 0.4 pF, and 2.5 pF on its VM input |
+| amux_tia | two-stage op-amp with cascode compensation, Rf = 40 kOhm (rppd) and Cf = 0.4 pF, and 2.5 pF on its VM input |
 | amux_level | 1.2 V to 3.3 V level shifter that wakes with its output low |
 | amux_sequencer | one-hot scan with a two-cycle break before every channel |
 
