@@ -38,8 +38,8 @@ xarray inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp
 + enh0 enh1 enh2 enh3 enh4 enh5 enh6 enh7 iop ion vm vl vh vdd 0 amux_array
 
 * receivers, each loop opened between OUT and FB by a Tian probe
-* ADC load while it tracks, 10 pF, for sweeps of 1 to 20 pF with --at cload=...; the control section
-* also runs 1 pF, the load while the ADC converts
+* ADC load while it tracks, 10 pF, for sweeps with --at cload=...; the control section also runs
+* 1 pF, the load while the ADC converts, and 20 pF, the heaviest load the outputs are specified for
 .param cload=10p
 xtiap iop fbp outp vm vht vdd 0 amux_tia
 vprobep fbp outp dc 0 ac 0
@@ -70,13 +70,18 @@ let high = vdd_level
 set level = $&high
 let tracking = tracking_load
 set tracking = $&tracking
-foreach load 1 2
+foreach load 1 2 3
   if $load = 1
     alter cloadp = $tracking
     alter cloadn = $tracking
-  else
+  end
+  if $load = 2
     alter cloadp = 1e-12
     alter cloadn = 1e-12
+  end
+  if $load = 3
+    alter cloadp = 20e-12
+    alter cloadn = 20e-12
   end
   foreach mode 1 2
     alter @vproben[acphase] = 0
@@ -98,7 +103,7 @@ foreach load 1 2
       end
       set state_worst = 180
 
-      * the sweep starts decades below the crossing and reaches past it with 1 pF
+      * the sweep starts decades below the crossing
       alter @vprobep[acmag] = 1
       alter @vproben[acmag] = 1
       ac dec 50 100k 2g
@@ -170,6 +175,11 @@ if $complete > 0
   let unity_light_mhz = max(max($unity_p_1_2, $unity_n_1_2), max($unity_p_2_2, $unity_n_2_2))
   let pm_light_deg = min(pm_light_common_deg, pm_light_differential_deg)
   print pm_light_common_deg pm_light_differential_deg unity_light_mhz pm_light_deg
+  let pm_heavy_common_deg = min(min($worst_1_1_3, $worst_2_1_3), $worst_3_1_3)
+  let pm_heavy_differential_deg = min(min($worst_1_2_3, $worst_2_2_3), $worst_3_2_3)
+  let unity_heavy_mhz = max(max($unity_p_1_3, $unity_n_1_3), max($unity_p_2_3, $unity_n_2_3))
+  let pm_heavy_deg = min(pm_heavy_common_deg, pm_heavy_differential_deg)
+  print pm_heavy_common_deg pm_heavy_differential_deg unity_heavy_mhz pm_heavy_deg
 else
   echo loop gain crossing not found
 end
