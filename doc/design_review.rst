@@ -261,6 +261,81 @@ from, and "signoff sim" a single bench at the named corner.
        error at the end naming every bench that missed or failed.
      - `make typical` on a fresh clone with an empty HOME: all 15 benches at tt in 53 min, status 0
 
+Review of the restart and clamp-free TIA landing
+------------------------------------------------
+
+The landed circuit was run again in cases that no bench covered, where the TIAs meet the rest of the
+mux. "signoff sim" is a single bench at the named corner, and "the CI run" is the clean-clone run that
+the README's table comes from. Every figure is from the whole circuit with the extracted array unless
+the row names a block bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - A channel overloaded at 0.8 V for 2.2 us, an 80 ns stop, then a full-scale channel: 822 ns at tt and
+       923 ns at ss_cold to 0.1%, and 2.6 mV left at 250 ns after an overload in a plain scan. VHT, the gate
+       line of the TIAs' output stages, also fed the VL branch, and VM took 10 mV kicks.
+     - Blocks settling in use
+     - The VL branch has a PMOS diode of its own (VHA), and a Metal5 VSS line now separates VM from the
+       enable lines in the array, where EN0 coupled 57.5 fF into VM (design failure "Overload before a
+       stop"). The settling bench's chain now holds channel 1 overloaded for 2.2 us before its 80 ns stop:
+       {N1_RUN}
+     - restart_settling row of the project's own (its overload_80ns case) at every corner;
+       benches/overload_stop.sp for the 240 ns stop and the plain scan, outside CI
+   * - N2
+     - The stability bench read 59.1 degrees with every enable low at ff_wcs_cold, a crossing the
+       specification's ranges allow, and the block bench did not show it.
+     - Locked row missed at a crossing
+     - The TIA's compensation was redone (N3). The whole-circuit stability bench is now part of `make
+       crossings`, with the extracted array. It reads 76.3 degrees at worst with 10 pF (ff_bcs_hot_lv), so
+       16 degrees are left at the worst crossing, and 83.5 degrees at ff_wcs_cold (signoff sim).
+     - stability row at every locked corner; `make crossings`
+   * - N3
+     - With 1, 2, 5 and 20 pF on each output the loop read 45.2, 45.9, 53.9 and 66.5 degrees at ss_cold and
+       42.4 degrees with 1 pF at ff_wcs_cold. The zero of Rz and Cc lay below the load's output pole.
+     - Blocks use with a SAR ADC
+     - Cc returns to the source of a cascode in the first-stage mirror, and Rz and the bus padding are gone
+       (design failure "TIA loop with a light or heavy load"). The stability bench runs 1 pF and 20 pF as
+       well as 10 pF, and both TIAs in common and differential mode (design failure "Stability read one
+       loop at a time"). Over the locked corners and every crossing the worst margins are 76.3 (10 pF),
+       83.3 (1 pF) and 64.4 degrees (20 pF), all at ff_bcs_hot_lv; 2 and 5 pF read 82.7 and 80.5 degrees
+       at ff_hot (signoff sim). {N3_RUN}
+     - stability_light and stability_heavy rows of the project's own at every corner; tia_load_margin in
+       benches/blocks.toml (1 to 20 pF, TIA alone); `make crossings`
+   * - N4
+     - VLT fed nothing since the clamps went, and its branch drew 10 uA.
+     - Minor
+     - The VLT branch and the TIA's VLT port are removed, and their 10 uA feed the VHA diode of N1.
+     - bias_block bench; every whole-circuit bench
+   * - N5
+     - The noise bench's operating point came from ngspice's transient start.
+     - Figure of unknown standing
+     - With the bias of N1 the DC search converges at every locked corner (source stepping at tt), and
+       benches/noise_post.py fails any run whose log shows the transient start (design failure "Noise
+       operating point"). {N5_RUN}
+     - noise row (stretch) at every corner
+   * - N6
+     - The datasheet gave no charge drawn from the inputs at enable edges and no bound on the source
+       resistance.
+     - Missing interface figure
+     - benches/input_charge.sp integrates each input's current through its source resistor over 1 us from
+       20 ns before each edge, at zero and full-scale input. The settling bench takes the source resistance
+       as a parameter. Both are in `make interface` and in the datasheet with their runs.
+     - `make interface`, outside CI
+   * - N7
+     - `make typical` ran its 15 benches one after another, 30 to 53 minutes on a fresh clone.
+     - First command slow
+     - The benches run side by side in one signoff sim, one ngspice thread each, on as many cores as the
+       machine has, and the run ends with one table of every row at tt. {N7_RUN}
+     - `make typical`
+
 Changes to the architecture
 ---------------------------
 

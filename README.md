@@ -21,7 +21,7 @@ bus, so it draws no current.
                    +--------------+       +---------+
                      ^ EN0..EN7 (3.3 V)
  clk, rst_n --> amux_sequencer (1.2 V) --> en[7:0] --> amux_level x8
- IBIAS (10 uA) --> amux_bias --> VL, VH (array), VLT, VHT (TIAs), VM
+ IBIAS (10 uA) --> amux_bias --> VL, VH (array), VHT (TIAs), VM
 ```
 
 ## Results
@@ -86,7 +86,7 @@ copies in signoff/amux_array.limits.toml and signoff/anode_mux.limits.toml.
 Two commands do everything on a fresh machine of this kind, from the project root:
 
 ```
-make typical   # every bench of the whole mux at the typical corner, its figures and rows, and what missed
+make typical   # every bench of the whole mux at the typical corner, side by side, and one table of every row
 .ci/run        # installs what the checks use, then runs make test: build, GDS, rules, pytest, signoff run, pending list
 ```
 
@@ -98,9 +98,10 @@ A few targets stay outside CI because they are long or write committed files:
 
 | Target | What it does |
 |---|---|
-| `make crossings` | every block bench of benches/blocks.toml once on the schematic at the crossings outside the locked corners (slow and cold at 3.6 V, fast and hot at 3.0 V with bcs passives, skewed devices when cold, rppd against transistors), recorded in doc/design_review.rst |
+| `make crossings` | every block bench of benches/blocks.toml and the whole-circuit stability bench (extracted array) once at the crossings outside the locked corners (slow and cold at 3.6 V, fast and hot at 3.0 V with bcs passives, skewed devices when cold, rppd against transistors), side by side, recorded in doc/design_review.rst |
 | `make long-scan` | the model bench at tt, then one second of eight tones through the channel model, recorded in doc/long_scan.md |
 | `make datasheet-plots` | the whole-circuit runs behind the datasheet and its four plots (doc/plot_datasheet.py) |
+| `signoff sim signoff/anode_mux.toml overload_stop` | a channel overloaded for 2.2 us, then an 80 ns stop, a 240 ns stop or the plain 40 ns break before a full-scale channel (benches/overload_stop.sp, no row) |
 | `make interface` | the charge that the inputs draw at enable edges (benches/input_charge.sp) at every locked corner, and the settling bench with 280 and 300 kOhm in every input leg at tt, ss_cold and ss_hot, into build/interface |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow |
 | `make plots` | doc/amux_array_layout.png from the GDS |
@@ -125,11 +126,11 @@ end the run (doc/failures.md, section CI over its 30-minute aim).
 
 | Block | File | Contents |
 |---|---|---|
-| amux_bias | spice/amux_bias.sp | wide-swing cascoded mirrors from IBIAS for VL and VH, VLT and VHT for the TIAs, VM from an rppd divider |
+| amux_bias | spice/amux_bias.sp | wide-swing cascoded mirrors from IBIAS for VL and VH, each PMOS unit on a diode of its own, VHT for the TIAs, VM from an rppd divider |
 | amux_channel | spice/amux_channel.sp | complementary input pairs (PMOS in the VDD well), four tails, two transfer gates, tail and drain enable switches, parking switches, ENB inverter |
 | amux_idle | spice/amux_idle.sp | a spare tail set, off the bus, that conducts whenever no enable is high |
 | amux_array | spice/amux_array.sp, layout/amux_array.py | eight channels and the idle set on IOP/ION, drawn at a 60 um pitch (562 x 155 um) |
-| amux_tia | spice/amux_tia.sp | two-stage op-amp with a cascoded first stage and Cc returned to the cascode source, Rf 40 kOhm, Cf 0.4 pF and VM decoupling, no clamps |
+| amux_tia | spice/amux_tia.sp | two-stage Miller op-amp with a cascoded first-stage mirror and Cc returned to the cascode source (indirect compensation), Rf 40 kOhm, Cf 0.4 pF and VM decoupling, no clamps |
 | amux_level | spice/amux_level.sp | 1.2 V to 3.3 V level shifter that wakes with its output low |
 | anode_mux | spice/anode_mux.sp | top level |
 | amux_sequencer | rtl/amux_sequencer.sv | one-hot scan with a two-cycle break before every channel |

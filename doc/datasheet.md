@@ -23,7 +23,7 @@ current.
                    +--------------+       +----------+
                      ^ EN0..EN7 (3.3 V)
  clk, rst_n --> amux_sequencer (1.2 V) --> en[7:0] --> amux_level x8
- IBIAS (10 uA) --> amux_bias --> VL, VH (array), VLT, VHT (TIAs), VM
+ IBIAS (10 uA) --> amux_bias --> VL, VH (array), VHT (TIAs), VM
 ```
 
 The 1 kOhm source resistance and the 10 pF loads are the bench's model of the front ends and the ADC.
@@ -31,10 +31,10 @@ Every figure below was simulated with them.
 
 | Block | Contents |
 |---|---|
-| amux_bias | cascoded mirrors from IBIAS for the tail gates VL and VH and the TIA biases VLT and VHT, and VM from an rppd divider (0.500 VDD) |
+| amux_bias | cascoded mirrors from IBIAS for the tail gates VL and VH, the TIA bias VHT, and VM from an rppd divider (0.500 VDD). The VL branch has a PMOS diode of its own, so the TIAs' output swings on VHT stay off the tail lines |
 | amux_channel | complementary input pairs, one simple tail per input transistor, a CMOS transfer gate between the sources of each pair, tail and drain enable switches |
 | amux_idle | a spare tail set, off the bus, that conducts whenever no enable is high (from about 5 ns after the last enable falls), so the bias lines carry the same tail charge through every break |
-| amux_tia | two-stage op-amp with cascode compensation, Rf = 40 kOhm (rppd) and Cf = 0.4 pF, and 2.5 pF on its VM input |
+| amux_tia | two-stage Miller op-amp with Cc returned to the source of a cascode in the first-stage mirror, Rf = 40 kOhm (rppd) and Cf = 0.4 pF, and 2.5 pF on its VM input. It is stable with 1 to 20 pF on its output |
 | amux_level | 1.2 V to 3.3 V level shifter that wakes with its output low |
 | amux_sequencer | one-hot scan with a two-cycle break before every channel |
 

@@ -272,3 +272,80 @@ tt after every stop and 105 ns at 10 MHz (signoff sim, extracted array, TIA stil
 fresh clone the stability bench's open row hid the scan, the supply and the start-up. It now takes the
 bench list from signoff/anode_mux.toml, runs every bench, and exits with an error only at the end,
 naming every bench that missed a row or failed.
+
+## Overload before a stop
+
+A channel overloaded at 0.8 V for 2.2 us, then a stop of 80 ns and a negative full-scale channel, took
+844 ns at tt to settle (benches/overload_stop.sp on the tree before the fix, signoff sim, extracted
+array), and the same tail followed an overloaded channel in a plain scan (2.6 mV at 250 ns). Two
+causes were found.
+
+1. The VL branch and its cascode bias took their current from VHT, the gate line of both TIAs' output
+   stages. As the outputs left the rails VHT fell by 25 mV, and VL followed by 4 mV over 200 ns and
+   came back over 1 us. The VL branch now has a PMOS diode of its own (VHA, 10 uA), paid for by the
+   VLT branch, which fed nothing since the clamps went. The same case then read 96.8 ns at tt and
+   89.9 ns at ss_cold, and VL moved by less than 0.07 mV.
+2. VM was still 10 mV low 250 ns after the edge, which left 0.53 mV of error at ss_cold. Probes on
+   each VM pin in a scratch deck showed the array taking 165 fC out of VM at every edge of channel 0.
+   In the layout EN0 ran on Metal5 0.5 um from VM along the whole row, 57.5 fF in the extraction, where
+   every other enable coupled 0.07 fF. Three fixes were run at ss_cold against the settled output:
+   a divider of 2 x 39 kOhm (32 uA more) left 0.28 mV, four times the VM decoupling (21.6 pF, start-up
+   12.4 us) left 0.24 mV, and a Metal5 VSS line between VM and the enables left 0.20 mV, with EN0 to VM
+   at 0.06 fF. The shield costs no area or current and stays. What is left is the net charge of the two
+   TIAs' reference inputs (0.18 mV at ss_cold, 0.02 mV at tt).
+
+The case now stands in the settling bench's chain, and benches/overload_stop.sp (outside CI) runs the
+80 ns and 240 ns stops and the plain scan after an overload.
+
+## TIA loop with a light or heavy load
+
+The nulling resistor of the Miller TIA sat far above 1/gm2, so the zero of Rz and Cc lay below the
+output pole. Above that zero the loop gain goes as gm1 Rz gm2 / (s CL), so the crossover moved up as
+the load fell, to about 210 MHz with 1 pF. The whole-circuit stability bench read 45.2 degrees at
+ss_cold with 1 pF, 42.4 degrees at ff_wcs_cold, and 59.1 degrees with 10 pF at ff_wcs_cold. The TIA now
+has a cascoded NMOS mirror and takes Cc (1.45 pF) from the output to the cascode's source, so the
+output pole scales with Cc over the capacitance at that node rather than with 1/CL. The nulling
+resistor and the 0.2 pF of bus padding are gone, and each TIA draws about 30 uA more. The stability
+bench now reads 76.3 degrees at worst with 10 pF, 83.3 with 1 pF and 64.4 with 20 pF, at
+ff_bcs_hot_lv in each case (signoff sim at the locked corners and every crossing).
+
+## Stability read one loop at a time
+
+The stability bench injected into one TIA's loop at a time. The two TIAs share VM and VHT, and VHT
+carries the gates of both output stages, so the pair has a common-mode loop and a differential-mode
+loop with different margins, and one loop at a time reads between them. With the Miller TIA at tt it
+read 74.8 degrees, where the common mode read 70.4 and the differential mode 78.7 (signoff sim, every
+enable low). The bench now injects both TIAs in every run, in phase and in antiphase, and takes the
+worse. Negative full scale is positive full scale with the TIAs swapped, so it is not run again. The
+block bench tia_loop had the same coupling through one shared VHT reference (60.4 degrees against
+63.8 with a reference for each amplifier, Miller TIA, 1 pF) and now gives each amplifier its own.
+
+## TIA block benches on a false operating point
+
+With an ideal current source into IN, the block benches tia_step and tia_loop sometimes converged on a
+point with IN near 1e15 V, which gave 1201 kOhm for Rf at ff_wcs_cold and a failed transient at
+sf_cold. tia_step now starts from a mid-rail nodeset and tia_loop skips the first direct iteration
+(noopiter). All nine corners of benches/blocks.toml run clean since.
+
+## Input charge at the default tolerance
+
+The first input charge bench switched channels 0 and 1, and channel 0's edges kicked VM by 18 mV
+(the coupling above), so it moved to channels 3 and 4. At the project's reltol of 1e-4 the charge
+depended on the step limit (25.66 to 26.37 fC for 2 ns down to 0.1 ns at tt). At 1e-6 it reads
+26.46 fC with 2 ns and 0.5 ns steps alike, and 1e-7 reads 26.49 fC, so the bench runs at 1e-6.
+
+## Noise operating point
+
+The noise bench took its operating point from ngspice's transient start on the tree before the VHA
+change, because gmin and source stepping both failed at tt. With the VHA diode the DC search converges
+at every locked corner (source stepping at tt, dynamic gmin elsewhere), with the same 11.337 uVrms
+at tt. Driving the enables at 3.3 V directly, nodesets and more iterations did not move tt off source
+stepping. benches/noise_post.py now fails a run whose log shows the transient start.
+
+## Two DC solutions of the idle set
+
+With a channel on, the idle set's switches are open and its followers' sources float on leakage.
+The DC search of the whole circuit can land with those nodes near 1.85 V or near 0.33 V, and OUTP then
+rests at 1.664 or 1.687 V at tt. The transient benches start from the DC point with every enable low,
+where the idle set conducts and those nodes are driven. The stability bench's operating points with a
+channel on can land on either, and its margins were not compared between the two. This is not changed.
