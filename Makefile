@@ -50,14 +50,14 @@ datasheet-plots: rtl gds
 	signoff sim signoff/anode_mux.toml linearity --corner tt --at cm=-0.3,0.3 -j 2 --out build/datasheet_figures/common_mode
 
 # the front end's side of the mux: the charge that the inputs draw at enable edges at every locked
-# corner, and settling at tt and the slow corners with 280 and 300 kOhm in every input leg, the two
+# corner, and settling at tt and the slow corners with 250 and 280 kOhm in every input leg, the two
 # ends of the bracket on the largest source resistance
 interface: all
-	signoff sim benches/interface.toml input_charge --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/interface/input_charge
-	signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=280000 -j 2 --out build/interface/rsource_280k
-	@echo "300 kOhm ends the bracket, so a settling row must miss there at one corner at least"
-	signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=300000 -j 2 \
-	  --out build/interface/rsource_300k; grep -q missed build/interface/rsource_300k/spec/table.md
+	signoff sim benches/interface.toml input_charge --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/interface/input_charge
+	signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=250000 -j 3 --out build/interface/rsource_250k
+	@echo "280 kOhm ends the bracket, so a settling row must miss there at one corner at least"
+	signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=280000 -j 3 \
+	  --out build/interface/rsource_280k; grep -q missed build/interface/rsource_280k/spec/table.md
 
 # the project's own measurement of LU.b and the wide-metal spacing
 rules: build/gds/amux_array.gds

@@ -15,10 +15,12 @@ vd6 d6 0 -0.025
 vd7 d7 0 0.025
 
 * clock, reset and run through kit buffers on a bench rail of their own
+* With 100 ps edges the run stopped at a clock edge (timestep too small in the clock buffer) once the
+* array's extraction changed, so the sources have 200 ps edges.
 vdrive drive 0 {vddd}
-vclock clock_source 0 pulse(0 {vddd} 10n 100p 100p 9.9n 20n)
-vreset reset_source 0 pwl(0 0 25n 0 25.1n {vddd})
-vrun run_source 0 pwl(0 0 65n 0 65.1n {vddd})
+vclock clock_source 0 pulse(0 {vddd} 10n 200p 200p 9.8n 20n)
+vreset reset_source 0 pwl(0 0 25n 0 25.2n {vddd})
+vrun run_source 0 pwl(0 0 65n 0 65.2n {vddd})
 xclock clk clock_source drive 0 sg13g2_buf_2
 xreset rst_n reset_source drive 0 sg13g2_buf_2
 xrun run run_source drive 0 sg13g2_buf_2

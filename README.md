@@ -102,7 +102,7 @@ A few targets stay outside CI because they are long or write committed files:
 | `make long-scan` | the model bench at tt, then one second of eight tones through the channel model, recorded in doc/long_scan.md |
 | `make datasheet-plots` | the whole-circuit runs behind the datasheet and its four plots (doc/plot_datasheet.py) |
 | `signoff sim signoff/anode_mux.toml overload_stop` | a channel overloaded for 2.2 us, then an 80 ns stop, a 240 ns stop or the plain 40 ns break before a full-scale channel (benches/overload_stop.sp, no row) |
-| `make interface` | the charge that the inputs draw at enable edges (benches/input_charge.sp) at every locked corner, and the settling bench with 280 and 300 kOhm in every input leg at tt, ss_cold and ss_hot, into build/interface |
+| `make interface` | the charge that the inputs draw at enable edges (benches/input_charge.sp) at every locked corner, and the settling bench with 250 and 280 kOhm in every input leg at tt, ss_cold and ss_hot, into build/interface |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow |
 | `make plots` | doc/amux_array_layout.png from the GDS |
 | `make gds`, `make rules` | the array's GDS, and LU.b and the wide-metal spacing measured on it by layout/check_rules.py |

@@ -349,3 +349,11 @@ The DC search of the whole circuit can land with those nodes near 1.85 V or near
 rests at 1.664 or 1.687 V at tt. The transient benches start from the DC point with every enable low,
 where the idle set conducts and those nodes are driven. The stability bench's operating points with a
 channel on can land on either, and its margins were not compared between the two. This is not changed.
+
+## Supply bench stopped at a clock edge
+
+After the shield line changed the array's extraction, the supply bench stopped 230 ns into its run at
+tt with "timestep too small" in the kit buffer that drives the clock (`make typical`). Its sources had
+100 ps edges. With 200 ps edges on the clock, reset and run sources the bench reads 1.3165 mA at tt,
+and with 100 ps edges and a 0.1 ns first step it reads 1.3164 mA (signoff sim, both). The sources now
+have 200 ps edges.
