@@ -83,10 +83,11 @@ Dwell 14 is the smallest that meets the 250 ns settling time with a margin, so o
 and a full scan of eight channels 2.56 us (390.6 kHz per channel). The settling figure holds for clocks
 from 10 to 50 MHz and after any stop of the scan. With every enable low, whether in the two-cycle break,
 with run low or with an empty mask, the idle set keeps the bias lines loaded as a channel does, so the
-length of the break does not matter. The restart bench shows this for stops of 20 ns to 2 us, a 400 ns
-empty mask and the 200 ns break of a 10 MHz clock, and the settling bench after a long idle. Clocks
-below 10 MHz were not run, nor a stop or a 10 MHz break right after an overloaded channel (the overload
-bench covers the 40 ns break at 50 MHz). The level shifters add 0.4 to
+length of the break does not matter. The settling bench shows this in one chained run: after a long
+idle, for stops of 20 ns to 2 us, for an 80 ns stop right after a channel overloaded for 2.2 us, for a
+400 ns empty mask and for the 200 ns break of a 10 MHz clock. benches/overload_stop.sp, outside CI,
+adds a 240 ns stop and the plain 40 ns break after an overloaded channel. Clocks below 10 MHz were not
+run. The level shifters add 0.4 to
 0.75 ns to a rising enable and 1.6 to 2.2 ns to a falling one (block bench level_flip over the
 crossings, schematic). Settling is counted from the enable edge at the channel.
 
