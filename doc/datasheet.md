@@ -176,11 +176,13 @@ layout (1.34 fF against 0.28 fF).
 These come from `make interface` (benches/input_charge.sp, whole circuit with the extracted array).
 Negative full scale was not run, and neither was the charge inside a running scan.
 
-A front end with more source resistance charges that input capacitance more slowly. The settling
-bench, with the same resistance in every input leg, still meets 250 ns for every case of its chain
-with {RS_OK} and misses with {RS_MISS} ({RS_RUN}). In practice noise bounds the resistance
-first: the thermal noise of two 280 kOhm legs alone is about 9.6 uVrms from 100 Hz to 10 kHz (hand
-calculation).
+A front end with more source resistance charges that input capacitance more slowly. With the same
+resistance in every input leg, the settling bench still meets 250 ns in every case of its chain with
+250 kOhm (228.4 ns at worst, ss_cold, restart after the overload) and misses with 280 kOhm (251.4 ns
+there), at tt, ss_cold and ss_hot (`make interface`, whole circuit with the extracted array; ff_hot
+was not run, and it settles fastest at 1 kOhm). The largest source resistance for the settling figure
+is therefore 250 kOhm. In practice noise bounds it first, because the thermal noise of two 250 kOhm
+legs alone is about 9.1 uVrms from 100 Hz to 10 kHz (hand calculation).
 
 The outputs are specified for 1 to 20 pF each. A SAR ADC loads them with its sampling capacitor while it
 tracks (10 pF in every bench) and with only its wiring and switches while it converts, and the TIA
