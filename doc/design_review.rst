@@ -286,7 +286,11 @@ the row names a block bench.
      - The VL branch has a PMOS diode of its own (VHA), and a Metal5 VSS line now separates VM from the
        enable lines in the array, where EN0 coupled 57.5 fF into VM (design failure "Overload before a
        stop"). The settling bench's chain now holds channel 1 overloaded for 2.2 us before its 80 ns stop:
-       {N1_RUN}
+       the CI run
+       reads 90.6 ns at tt and 113.9 ns at ss_cold for that case, 115.0 ns at worst over every stop
+       (ss_cold). benches/overload_stop.sp reads 90.7, 89.5 and 80.6 ns at tt after the 80 ns stop, the
+       240 ns stop and the plain scan (`make typical`), where it read 844 ns after the 80 ns stop on the
+       tree before the fix.
      - restart_settling row of the project's own (its overload_80ns case) at every corner;
        benches/overload_stop.sp for the 240 ns stop and the plain scan, outside CI
    * - N2
@@ -306,7 +310,8 @@ the row names a block bench.
        well as 10 pF, and both TIAs in common and differential mode (design failure "Stability read one
        loop at a time"). Over the locked corners and every crossing the worst margins are 76.3 (10 pF),
        83.3 (1 pF) and 64.4 degrees (20 pF), all at ff_bcs_hot_lv; 2 and 5 pF read 82.7 and 80.5 degrees
-       at ff_hot (signoff sim). {N3_RUN}
+       at ff_hot (signoff sim). The CI run
+       reads 76.4 (10 pF), 83.4 (1 pF) and 64.5 degrees (20 pF) at worst, all at ff_hot.
      - stability_light and stability_heavy rows of the project's own at every corner; tia_load_margin in
        benches/blocks.toml (1 to 20 pF, TIA alone); `make crossings`
    * - N4
@@ -319,7 +324,8 @@ the row names a block bench.
      - Figure of unknown standing
      - With the bias of N1 the DC search converges at every locked corner (source stepping at tt), and
        benches/noise_post.py fails any run whose log shows the transient start (design failure "Noise
-       operating point"). {N5_RUN}
+       operating point"). The CI run reads 10.50 uVrms at tt and 12.96 uVrms at
+       ss_hot (11.3 and 14.2 in the run before, with the Miller TIA).
      - noise row (stretch) at every corner
    * - N6
      - The datasheet gave no charge drawn from the inputs at enable edges and no bound on the source
@@ -333,7 +339,9 @@ the row names a block bench.
      - `make typical` ran its 15 benches one after another, 30 to 53 minutes on a fresh clone.
      - First command slow
      - The benches run side by side in one signoff sim, one ngspice thread each, on as many cores as the
-       machine has, and the run ends with one table of every row at tt. {N7_RUN}
+       machine has, and the run ends with one table of every row at tt. In the CI run's clone,
+       `make typical` ran all 16 benches at tt in 12 min 51 s on 8 cores, with every binding row
+       met and status 0, where one after another they took 30 to 53 minutes.
      - `make typical`
 
 Changes to the architecture
@@ -549,3 +557,7 @@ for every enable edge and 20 CPU-seconds for every microsecond at tt (from the s
 and the restart bench has 30 edges in 10.9 us. signoff starts the benches of the project's own rows after
 every bench of a locked row, so the restart and overload runs start 20 minutes in and end the run. The
 design failure "CI over its 30-minute aim" has the options left.
+
+The restart cases have since moved into the settling bench's chain, which starts at once, and the
+stability bench injects both TIAs together. The clean-clone CI run of this release took 24 min 39 s and
+its benches 157 CPU-minutes (design failure "CI over its 30-minute aim").

@@ -26,7 +26,7 @@ bus, so it draws no current.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run`, which calls
+Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run`, which calls
 `signoff run` on signoff/amux_array.toml and signoff/anode_mux.toml) at the corners tt (3.3 V, 27 C),
 ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the worst corner is named.
 Every whole-circuit bench simulates the array as extracted from its layout (devices and wiring
@@ -39,36 +39,40 @@ array_nonlinearity is the array alone, extracted.
 | nonlinearity | 1% FS | 0.078% FS | ss_cold | met, extracted |
 | gain_mismatch, 16 samples | 1.5% | 0.141% | ss_cold | met |
 | gain_mismatch_stretch | 0.5% | 0.141% | ss_cold | met (stretch) |
-| offset, 16 samples | 4 mV | 1.58 mV | tt | met |
-| settling | 250 ns | 104 ns | ss_hot | met, extracted |
-| crosstalk | 0.1% FS | 0.000011% FS | ss_cold | met |
-| stability | 60 deg | 63.5 deg | ss_cold | met in every state in use (channel on at zero and full scale, every enable low) |
+| offset, 16 samples | 4 mV | 1.52 mV | tt | met |
+| settling | 250 ns | 106 ns | ss_cold | met, extracted |
+| crosstalk | 0.1% FS | 0.000020% FS | ss_cold | met |
+| stability | 60 deg | 76.4 deg | ff_hot | met in every state in use (channel on at zero and full scale, every enable low), common and differential mode, 10 pF |
 | startup | 20 us | 8.43 us | ss_hot | met |
-| supply_current | 2 mA | 1.254 mA | tt | met |
+| supply_current | 2 mA | 1.317 mA | tt | met |
 | function_typical | 8 channels | 8 | tt | met |
 | function | 8 channels | 8 | every corner | met |
-| model_gain | 0.3% | 0.0015% | tt | met, model from block runs against the whole circuit (extracted) |
-| noise (stretch) | 10 uVrms | 14.2 uVrms | ss_hot | unmet (11.3 uVrms at tt), an estimate from .noise |
+| model_gain | 0.3% | 0.0003% | tt | met, model from block runs against the whole circuit (extracted) |
+| noise (stretch) | 10 uVrms | 12.96 uVrms | ss_hot | unmet (10.50 uVrms at tt, 9.67 at ss_cold), an estimate from .noise |
 | sequencer_bench | 0 failures | 0 | | met |
 | sequencer_reset | 0 unknown outputs | 0 | | met |
 | flow_routing | 0 violations | 0 | | met, stock ORFS flow |
 | slack_slow, slack_fast | 0 ns | 0.139 ns, 0.168 ns | slow, fast Liberty | met, hold of the run input, 5% derate |
 | enables_high (own row) | 0 | 0 | every corner | met |
-| settling_after_idle (own row) | 250 ns | 119 ns | ss_hot | met |
-| restart_settling (own row) | 250 ns | 119 ns | ss_hot | met, stops of 20 ns to 2 us and a 400 ns empty mask |
-| settling_10mhz (own row) | 250 ns | 118 ns | ss_hot | met |
-| overload_recovery (own row) | 250 ns | 129 ns | ss_cold | met |
-| overload_hold (own row) | 0.1% | 0.051% | ss_cold | met, dwell 14 |
+| settling_after_idle (own row) | 250 ns | 114 ns | ss_cold | met |
+| restart_settling (own row) | 250 ns | 115 ns | ss_cold | met, stops of 20 ns to 2 us, an 80 ns stop after a channel overloaded for 2.2 us, and a 400 ns empty mask |
+| settling_10mhz (own row) | 250 ns | 115 ns | ss_cold | met |
+| stability_light (own row) | 60 deg | 83.4 deg | ff_hot | met, 1 pF on each output |
+| stability_heavy (own row) | 60 deg | 64.5 deg | ff_hot | met, 20 pF on each output |
+| overload_recovery (own row) | 250 ns | 100 ns | ss_cold | met |
+| overload_hold (own row) | 0.1% | 0.0031% | ss_cold | met, dwell 14 |
 | idle_current (own row) | 40 to 65 uA | 46.4 to 47.8 uA | | met |
 
 DRC is clean and LVS matches (233 devices, 31 ports), and both planted layout and schematic faults of the
 array are caught by LVS. The planted top-level fault, channel 3's inputs crossed where the top level wires
-the array, is caught by model_gain, and the planted logic fault by the sequencer bench. Both signoff/amux_array.toml and signoff/anode_mux.toml end in SIGNOFF PASS. The
-stretch noise row is missed, which does not fail a run, and stands in signoff/pending, which CI prints. The linearity bench reads a differential gain of 5.03 V/V at tt. The gain follows the
-transfer gates and Rf over process and temperature (4.14 V/V at ss_hot, 5.82 V/V at ss_cold), and
-`make crossings` reads 6.59 V/V on the schematic at ff devices with wcs passives, -20 C and 3.0 V,
-where the output swing is widest. The supply current is 1,257 uA with every enable low and 1,210 uA with
-one channel on at tt (idle_supply bench).
+the array, is caught by model_gain, and the planted logic fault by the sequencer bench. Both
+signoff/amux_array.toml and signoff/anode_mux.toml end in SIGNOFF PASS. The stretch noise row is missed,
+which does not fail a run, and stands in signoff/pending, which CI prints. The linearity bench reads a
+differential gain of 5.03 V/V at tt. The gain follows the transfer gates and Rf over process and
+temperature (4.14 V/V at ss_hot, 5.83 V/V at ss_cold), and `make crossings` read 6.59 V/V on the
+schematic at ff devices with wcs passives, -20 C and 3.0 V, where the output swing is widest (run
+before the TIA and the shield line of this release). The supply current is 1,319 uA with every enable
+low and 1,272 uA with one channel on at tt (idle_supply bench).
 
 ## Sign-off
 
@@ -107,20 +111,23 @@ A few targets stay outside CI because they are long or write committed files:
 | `make plots` | doc/amux_array_layout.png from the GDS |
 | `make gds`, `make rules` | the array's GDS, and LU.b and the wide-metal spacing measured on it by layout/check_rules.py |
 
-Run times on this machine (8 cores): the last clean-clone CI run, alone on the machine, took 32 min 32 s
-and 203 CPU-minutes in all, above the 30 minutes that CI aims at. Its signoff run of
-signoff/anode_mux.toml took 30 min 14 s for its benches and 1 min 32 s for the planted faults, and the
-benches used 199 CPU-minutes, counted for each run from its first to its last file in the run folder,
-above the 189 of the run before these changes. Two earlier runs of the same circuits took 38 min 17 s
-(240 CPU-minutes in the benches) and 34 min 58 s (213, with `make typical` beside it), and all three
-printed the same figures. The 32 mismatch runs take about 50 of the benches' CPU-minutes, the restart
-bench about 43 (9 to 13 minutes a corner), the overload bench 22, the scan 21, the settling bench 18,
-the supply bench 17 at tt and the stability bench 15. signoff starts the benches of the project's own
-rows after every bench of a locked row, so the restart and overload runs start about 20 minutes in and
-end the run (doc/failures.md, section CI over its 30-minute aim).
+Run times on this machine (8 cores): the last clean-clone CI run took 24 min 39 s, within the 30
+minutes that CI aims at. Its signoff run of signoff/anode_mux.toml took 22 min 57 s for its benches and
+1 min 20 s for the planted faults, and the benches used 157 CPU-minutes, counted for each run from its
+first to its last file in the run folder, against 199 in the run before. A settling run of `make
+interface` shared the machine for the first three minutes. The settling bench takes 41.5 of those
+CPU-minutes (its chain now holds the stops, the overload, the empty mask and the 10 MHz clock, 7 to 14
+minutes a corner), the 32 mismatch runs 39.3, the stability bench 19.6 (36 operating points a corner),
+the scan 13.3, the overload bench 13.2 and the supply bench 11.7 at tt. signoff starts the benches in
+the order of the rows that use them and those of the project's own rows last, so the restart cases run
+in the settling bench, which a locked row uses and which starts at once (doc/failures.md, section CI
+over its 30-minute aim).
 
-`make typical` on a fresh clone with an empty HOME ran all 15 benches at tt one after another in 53 min
-(72 CPU-minutes) and ended with status 0. The stretch noise row missed there, which does not stop it.
+`make typical` runs every bench of signoff/anode_mux.toml at tt side by side, one ngspice thread each on
+as many cores as the machine has (JOBS=N sets it), and ends with one table of every row. On the CI run's clean clone with an empty HOME it ran all 16
+benches at tt in 12 min 51 s (63 CPU-minutes, with `make datasheet-plots` sharing the machine), met every
+binding row and ended with status 0. The stretch noise row missed there, which does not stop it. The
+longest bench at tt is the supply bench (about 12 minutes).
 
 ## Blocks
 
@@ -179,7 +186,7 @@ The picture was drawn by `make plots` from the GDS that `make gds` writes.
 ## What is still open
 
 Every part of the specification is built. One row is still unmet and stands in signoff/pending, which CI
-prints, with its best figures: the stretch noise row is above 10 uVrms. The bias, the TIAs and the level
-shifters are not drawn yet, and the TIA and the bias generator stand in signoff/pending until they are.
-The CI run's time and its benches' CPU-minutes are above their aims (section Getting started). doc/design_review.rst holds the review findings and the cases that cover them, and
-doc/failures.md the design failures met so far.
+prints, with its best figures: the stretch noise row is above 10 uVrms at three of the four corners. The
+bias, the TIAs and the level shifters are not drawn yet, and the TIA and the bias generator stand in
+signoff/pending until they are. doc/design_review.rst holds the review findings and the cases that
+cover them, and doc/failures.md the design failures met so far.

@@ -10,7 +10,7 @@ analog rail.
 
 Because the channel is a voltage-to-current converter, the bus stays at the TIAs' virtual ground.
 Switching channels only has to settle the TIA loops, not a large switched capacitance, so a new channel
-settles to 0.1% in 88 ns at typical (settling bench, extracted array, CI run). An off channel is taken off the bus by switches in its tails and drains, and draws no
+settles to 0.1% in 81 ns at typical (settling bench, extracted array, CI run). An off channel is taken off the bus by switches in its tails and drains, and draws no
 current.
 
 ## Block diagram
@@ -99,37 +99,41 @@ OpenSTA on its extracted parasitics reads a worst slack of 0.139 ns at the slow 
 
 ## Electrical characteristics
 
-Unless stated otherwise, the figures come from the clean-clone CI run of 2026-12-25, which runs every
+Unless stated otherwise, the figures come from the clean-clone CI run of 2026-12-26, which runs every
 bench of signoff/anode_mux.toml at the four locked corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
 -20 C, wcs passives), ss_hot (ss, 3.0 V, 85 C, wcs) and ff_hot (ff, 3.6 V, 85 C, bcs). "Extracted" means
 the whole circuit with the array extracted from its layout (devices and wiring capacitance) and the
 bias, TIAs and level shifters on their schematics. The crossings are the corners outside the lock that
-`make crossings` runs on the schematic (doc/design_review.rst, section Crossings).
+`make crossings` runs (doc/design_review.rst, section Crossings).
 
 | Parameter | Conditions | tt | Worst over the locked corners | Limit | Source |
 |---|---|---|---|---|---|
-| Differential gain | slope of the least-squares line over +-200 mV | 5.03 V/V | 4.14 (ss_hot) to 5.82 V/V (ss_cold) | none | extracted, CI |
-| Gain over the crossings | | | 3.81 (ff_bcs_hot_lv) to 6.59 V/V (ff_wcs_cold) | none | schematic, `make crossings` |
+| Differential gain | slope of the least-squares line over +-200 mV | 5.03 V/V | 4.14 (ss_hot) to 5.83 V/V (ss_cold) | none | extracted, CI |
+| Gain over the crossings | | | 3.81 (ff_bcs_hot_lv) to 6.59 V/V (ff_wcs_cold) | none | schematic, `make crossings` with the earlier TIA, not run again |
 | Gain over temperature | tt, 3.3 V, -20 to 85 C | -0.32 %/K on average | 5.89 V/V at -20 C, 4.20 V/V at 85 C | none | extracted, `make datasheet-plots` |
 | Gain over supply | tt, 27 C | | 4.80 V/V at 3.0 V, 5.24 V/V at 3.6 V | none | extracted, linearity at tt with --at vdd=3.0,3.6 |
 | Gain over input common mode | tt, common mode VM - 0.3 V and VM + 0.3 V | | 5.00 and 4.96 V/V | none | extracted, linearity at tt with --at cm=-0.3,0.3 |
 | Nonlinearity | peak deviation from the line, % of the output span | 0.069% FS | 0.078% FS (ss_cold) | 1% FS | extracted, CI |
-| Nonlinearity over the crossings | | | 0.104% FS (ff_wcs_cold) | 1% FS | schematic, `make crossings` |
+| Nonlinearity over the crossings | | | 0.104% FS (ff_wcs_cold) | 1% FS | schematic, `make crossings` with the earlier TIA, not run again |
 | Gain mismatch, sigma | 16 mismatch samples, untrimmed | 0.141% | 0.141% (ss_cold) | 1.5% (stretch 0.5%) | extracted, CI |
-| Input offset, sigma | same samples | 1.58 mV | 1.58 mV (tt) | 4 mV | extracted, CI |
-| Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 88 ns | 104 ns (ss_hot) | 250 ns | extracted, CI |
-| Settling after idle | first channel after a long idle (from the idle operating point) | 96 ns | 119 ns (ss_hot) | 250 ns | extracted, CI |
-| Settling after a stop | run low for 20 ns to 2 us, or the mask empty for 400 ns, then a full-scale channel | 97 ns | 119 ns (ss_hot) | 250 ns | extracted, CI (restart) |
-| Settling at 10 MHz | full-scale channel after the 200 ns break of a 10 MHz scan | 96 ns | 118 ns (ss_hot) | 250 ns | extracted, CI (restart) |
-| Overload recovery to 0.1% | after a channel at 0.8 V differential for 2.2 us | 95 ns | 129 ns (ss_cold) | 250 ns | extracted, CI |
-| Error at the ADC's hold after overload | dwell 14, 50 MHz, the channel before at 0.8 V, % of the full-scale span | 0.037% | 0.051% (ss_cold) | 0.1% | extracted, CI |
-| Output in overload | channel at 0.8 V differential | 3.29 V / 4 mV | 0.19 V from VDD and 0.23 V from VSS at ff_hot, within 14 mV of the rails elsewhere | none | extracted, CI |
-| Crosstalk | full-scale step on an unselected channel, 250 ns after | 0.0000015% FS | 0.000011% FS (ss_cold) | 0.1% FS | extracted, CI |
-| Input noise | 100 Hz to 10 kHz, .noise estimate | 11.3 uVrms | 14.2 uVrms (ss_hot) | 10 uVrms (stretch, unmet) | extracted, CI |
-| Supply current | 3.3 V and 1.2 V rails with the bench current, mean over two scan slots | 1.254 mA | | 2 mA at tt | extracted, CI |
-| Supply current, still | 3.3 V rail, every enable low / one channel on | 1.257 / 1.210 mA | | none | extracted, CI (idle_supply) |
+| Input offset, sigma | same samples | 1.52 mV | 1.52 mV (tt) | 4 mV | extracted, CI |
+| Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 81 ns | 106 ns (ss_cold) | 250 ns | extracted, CI |
+| Settling after idle | first channel after a long idle (from the idle operating point) | 88 ns | 114 ns (ss_cold) | 250 ns | extracted, CI |
+| Settling after a stop | run low for 20 ns to 2 us, run low for 80 ns after a channel overloaded for 2.2 us, or the mask empty for 400 ns, then a full-scale channel | 91 ns | 115 ns (ss_cold) | 250 ns | extracted, CI (settling) |
+| Settling at 10 MHz | full-scale channel after the 200 ns break of a 10 MHz scan | 89 ns | 115 ns (ss_cold) | 250 ns | extracted, CI (settling) |
+| Overload recovery to 0.1% | after a channel at 0.8 V differential for 2.2 us, 40 ns break | 69 ns | 100 ns (ss_cold) | 250 ns | extracted, CI |
+| Overload, then a stop | the same overload, then an 80 ns or 240 ns stop or the plain 40 ns break, 0.1% of the step | 90.7 / 89.5 / 80.6 ns | | 250 ns | extracted, overload_stop bench at tt in `make typical` |
+| Error at the ADC's hold after overload | dwell 14, 50 MHz, the channel before at 0.8 V, % of the full-scale span | 0.0007% | 0.0031% (ss_cold) | 0.1% | extracted, CI |
+| Output in overload | channel at 0.8 V differential | 3.29 V / 6 mV | 0.20 V from VDD and 0.23 V from VSS at ff_hot, within 14 mV of the rails elsewhere | none | extracted, CI |
+| Crosstalk | full-scale step on an unselected channel, 250 ns after | 0.000011% FS | 0.000020% FS (ss_cold) | 0.1% FS | extracted, CI |
+| Input noise | 100 Hz to 10 kHz, .noise estimate | 10.50 uVrms | 12.96 uVrms (ss_hot) | 10 uVrms (stretch, unmet) | extracted, CI |
+| Supply current | 3.3 V and 1.2 V rails with the bench current, mean over two scan slots | 1.317 mA | | 2 mA at tt | extracted, CI |
+| Supply current, still | 3.3 V rail, every enable low / one channel on | 1.319 / 1.272 mA | 1.335 / 1.287 mA (ff_hot) | none | extracted, CI (idle_supply) |
 | Start-up | both rails ramped from zero, VH, VL, VM and both outputs within 1% | 7.45 us | 8.43 us (ss_hot) | 20 us | extracted, CI |
-| TIA phase margin | channel on at zero / at full scale / every enable low | 77.1 / 77.1 / 74.8 deg | 65.3 / 65.4 / 63.5 deg (ss_cold) | 60 deg | extracted, CI and signoff sim |
+| TIA phase margin, 10 pF | channel on at zero / at full scale / every enable low, worse of common and differential mode | 80.6 / 80.5 / 80.9 deg | 76.5 / 76.4 / 76.8 deg (ff_hot) | 60 deg | extracted, CI |
+| TIA phase margin, 1 pF and 20 pF | every state and both modes | 86.2 and 71.8 deg | 83.4 and 64.5 deg (ff_hot) | 60 deg | extracted, CI |
+| TIA phase margin over the crossings | 10 / 1 / 20 pF | | 76.3 / 83.3 / 64.4 deg (ff_bcs_hot_lv) | 60 deg | extracted, signoff sim of stability at every crossing |
+| Loop crossover | channel on, 10 pF, common / differential mode | 39.8 / 33.3 MHz | | none | extracted, CI |
 
 The gain follows the on-resistance of the transfer gates and Rf. It falls at hot, because the mobility
 falls, and rises with VDD, because the gates of the transfer gates sit at the rails. No row bounds the
@@ -140,7 +144,7 @@ no periodic noise analysis, so the noise that the scan folds into each sample is
 below. The flicker noise of the tails dominates in the 100 Hz to 10 kHz band.
 
 The TIAs have no clamps. A channel overloaded beyond the 400 mV span drives both outputs to within
-about 15 mV of the rails (0.2 V at ff_hot), and the next channel recovers in 129 ns at worst. The
+about 15 mV of the rails (0.2 V at ff_hot), and the next channel recovers in 100 ns at worst. The
 ADC must not rely on the outputs staying inside the 2 V span in overload.
 
 ![Transfer curve and deviation from the line](transfer.png)
@@ -205,26 +209,28 @@ then holds the model's gain against the whole circuit on transistors, which the 
 
 | Parameter | Unit | tt |
 |---|---|---|
-| G | V/V | 5.041 |
+| G | V/V | 5.043 |
 | Vos | mV | 0.000 (no mismatch at tt) |
 | a3 | V/V^3 | -0.454 |
-| tau | ns | 14.3 |
-| e_w (white floor) | nV/sqrt(Hz) | 27.0 |
-| f_c (1/f corner) | Hz | 35,000 |
-| model gain against the whole circuit, worst channel | % | 0.0015 (limit 0.3%) |
+| tau | ns | 13.6 |
+| e_w (white floor) | nV/sqrt(Hz) | 26.9 |
+| f_c (1/f corner) | Hz | 30,500 |
+| model gain against the whole circuit, worst channel | % | 0.0003 (limit 0.3%) |
 
-The parameters above come from the model bench run by `make long-scan` (`signoff sim
-signoff/anode_mux.toml model --corner tt`, every channel alike at tt). Its gain fit is the linear term,
-so the slope of the least-squares line over +-200 mV is 5.030 V/V for both the model and the whole
-circuit. The same bench in CI prints model.gain_error_pct for the row model_gain.
+The parameters above come from the model bench of the CI run (`signoff sim signoff/anode_mux.toml model
+--corner tt` gives the same, every channel alike at tt). Its gain fit is the linear term, so the slope of
+the least-squares line over +-200 mV is 5.032 V/V for both the model and the whole circuit. The same
+bench prints model.gain_error_pct for the row model_gain.
 
-`make long-scan` then runs the model over one second of eight tones (11 Hz to 4 kHz, 50 to 190 mV) at
+`make long-scan` runs the model over one second of eight tones (11 Hz to 4 kHz, 50 to 190 mV) at
 dwell 14 and records every channel's gain, SNDR, worst spur and crosstalk in doc/long_scan.md, with the
 command that made it. The worst spur is the third harmonic of the cubic term, -61.8 dBc at 190 mV. The
 crosstalk from the other seven channels is -158 dB, the residue exp(-260 ns / tau) of the previous
 slot. The SNDR is 50 to 59 dB and is set by noise. In the model the white floor reaches the noise
 bandwidth 1/(4 tau) of about 17 MHz and folds into every sample, about 0.1 mV rms at the input. That
-folded noise is a model estimate, which the .noise figure above does not contain.
+folded noise is a model estimate, which the .noise figure above does not contain. doc/long_scan.md
+was recorded with the TIA before its cascode compensation (tau 14.3 ns) and was not run again for
+this release.
 
 ## Layout
 
@@ -261,6 +267,6 @@ headroom against matching and flicker noise.
 
 ## Verification status
 
-signoff/anode_mux.toml and signoff/amux_array.toml both end in SIGNOFF PASS. The stretch noise row is
-missed, which does not fail a run, and stands with its best figures in signoff/pending, beside the TIA
-and the bias generator, which are not drawn yet.
+signoff/anode_mux.toml and signoff/amux_array.toml both end in SIGNOFF PASS in the CI run of
+2026-12-26. The stretch noise row is missed, which does not fail a run, and stands with its best figures
+in signoff/pending, beside the TIA and the bias generator, which are not drawn yet.

@@ -214,6 +214,16 @@ stopped to the other one by changing the mask during the stop, which halves the 
 windows at dwell 14, and a shorter overloaded slot in the overload bench once a run shows that the
 next channel recovers from it no faster than after 2.2 us.
 
+The restart bench's cases now run in the settling bench's chain, which a locked row uses, so signoff
+starts it at once. The settling bench's first three slots give the final values of both channels, which
+saves the restart bench's own 2 us tail and its start, and the overload before a stop takes one of the
+existing stops rather than a case of its own. The chain is 18.7 us long and takes 7 to 14 CPU-minutes
+a corner. The stability bench injects both TIAs in every run and leaves out negative full scale, which
+pays for its two modes and three loads (36 operating points a corner against 16 before). The clean-clone
+CI run then took 24 min 39 s, and its benches 157 CPU-minutes (settling 41.5, mismatch 39.3, stability
+19.6, scan 13.3, overload 13.2, supply 11.7). Both configurations are signed off side by side by
+`make signoff`.
+
 ## TIA without clamps
 
 The clamps were taken out of the TIA, so that every loop in use is the amplifier with Rf and Cf around
