@@ -11,7 +11,7 @@ from model import measure  # noqa: E402
 # Each window opens before the edge at the cell. The edge current dies within tens of ns, and the
 # window runs on until VM has recovered from the edge's small kick as well. An input returns at the
 # fall what it drew at the rise, so the net charge of each input shows how well the run integrated.
-LEAD = 20e-9
+BEFORE_EDGE = 20e-9
 WINDOW = 1e-6
 TAIL = 0.5e-6
 
@@ -39,9 +39,9 @@ def main():
         windows[case] = {"rise": rise, "fall": fall}
     every_edge = sorted(edge for case in windows.values() for edge in case.values())
     for edge in every_edge:
-        if edge - LEAD < t[0] or edge + WINDOW > t[-1]:
+        if edge - BEFORE_EDGE < t[0] or edge + WINDOW > t[-1]:
             raise measure.MeasureError(f"the window of the edge at {edge * 1e9:.1f} ns leaves the run")
-    if np.min(np.diff(every_edge)) < LEAD + WINDOW:
+    if np.min(np.diff(every_edge)) < BEFORE_EDGE + WINDOW:
         raise measure.MeasureError("two edges share a window")
 
     figures = {}
@@ -53,9 +53,9 @@ def main():
             current = data[f"{side}{channel}"]
             charges = {}
             for direction, edge in windows[case].items():
-                charges[direction] = measure.integral(t, current, edge - LEAD, edge + WINDOW)
+                charges[direction] = measure.integral(t, current, edge - BEFORE_EDGE, edge + WINDOW)
                 tails.append(abs(measure.integral(t, current, edge + WINDOW - TAIL, edge + WINDOW)))
-                inside = (t >= edge - LEAD) & (t <= edge + WINDOW)
+                inside = (t >= edge - BEFORE_EDGE) & (t <= edge + WINDOW)
                 peaks.append(np.max(np.abs(current[inside])))
                 figures[f"charge_{direction}_{side}_{case}_fc"] = charges[direction] * 1e15
             nets.append(abs(charges["rise"] + charges["fall"]))
