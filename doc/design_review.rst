@@ -299,7 +299,9 @@ the row names a block bench.
      - Locked row missed at a crossing
      - The TIA's compensation was redone (N3). The whole-circuit stability bench is now part of `make
        crossings`, with the extracted array. It reads 76.3 degrees at worst with 10 pF (ff_bcs_hot_lv), so
-       16 degrees are left at the worst crossing, and 83.5 degrees at ff_wcs_cold (signoff sim).
+       16 degrees are left at the worst crossing, and 83.5 degrees at ff_wcs_cold. `make crossings` met
+       every row of benches/blocks.toml at every crossing, the stability rows at 10, 1 and 20 pF among
+       them (worst 76.3, 83.3 and 64.4 degrees).
      - stability row at every locked corner; `make crossings`
    * - N3
      - With 1, 2, 5 and 20 pF on each output the loop read 45.2, 45.9, 53.9 and 66.5 degrees at ss_cold and

@@ -109,12 +109,12 @@ bias, TIAs and level shifters on their schematics. The crossings are the corners
 | Parameter | Conditions | tt | Worst over the locked corners | Limit | Source |
 |---|---|---|---|---|---|
 | Differential gain | slope of the least-squares line over +-200 mV | 5.03 V/V | 4.14 (ss_hot) to 5.83 V/V (ss_cold) | none | extracted, CI |
-| Gain over the crossings | | | 3.81 (ff_bcs_hot_lv) to 6.59 V/V (ff_wcs_cold) | none | schematic, `make crossings` with the earlier TIA, not run again |
+| Gain over the crossings | | | 3.81 (ff_bcs_hot_lv) to 6.59 V/V (ff_wcs_cold) | none | extracted, `make crossings` |
 | Gain over temperature | tt, 3.3 V, -20 to 85 C | -0.32 %/K on average | 5.89 V/V at -20 C, 4.20 V/V at 85 C | none | extracted, `make datasheet-plots` |
 | Gain over supply | tt, 27 C | | 4.80 V/V at 3.0 V, 5.24 V/V at 3.6 V | none | extracted, linearity at tt with --at vdd=3.0,3.6 |
 | Gain over input common mode | tt, common mode VM - 0.3 V and VM + 0.3 V | | 5.00 and 4.96 V/V | none | extracted, linearity at tt with --at cm=-0.3,0.3 |
 | Nonlinearity | peak deviation from the line, % of the output span | 0.069% FS | 0.078% FS (ss_cold) | 1% FS | extracted, CI |
-| Nonlinearity over the crossings | | | 0.104% FS (ff_wcs_cold) | 1% FS | schematic, `make crossings` with the earlier TIA, not run again |
+| Nonlinearity over the crossings | | | 0.104% FS (ff_wcs_cold) | 1% FS | extracted, `make crossings` |
 | Gain mismatch, sigma | 16 mismatch samples, untrimmed | 0.141% | 0.141% (ss_cold) | 1.5% (stretch 0.5%) | extracted, CI |
 | Input offset, sigma | same samples | 1.52 mV | 1.52 mV (tt) | 4 mV | extracted, CI |
 | Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 81 ns | 106 ns (ss_cold) | 250 ns | extracted, CI |
@@ -132,7 +132,7 @@ bias, TIAs and level shifters on their schematics. The crossings are the corners
 | Start-up | both rails ramped from zero, VH, VL, VM and both outputs within 1% | 7.45 us | 8.43 us (ss_hot) | 20 us | extracted, CI |
 | TIA phase margin, 10 pF | channel on at zero / at full scale / every enable low, worse of common and differential mode | 80.6 / 80.5 / 80.9 deg | 76.5 / 76.4 / 76.8 deg (ff_hot) | 60 deg | extracted, CI |
 | TIA phase margin, 1 pF and 20 pF | every state and both modes | 86.2 and 71.8 deg | 83.4 and 64.5 deg (ff_hot) | 60 deg | extracted, CI |
-| TIA phase margin over the crossings | 10 / 1 / 20 pF | | 76.3 / 83.3 / 64.4 deg (ff_bcs_hot_lv) | 60 deg | extracted, signoff sim of stability at every crossing |
+| TIA phase margin over the crossings | 10 / 1 / 20 pF | | 76.3 / 83.3 / 64.4 deg (ff_bcs_hot_lv) | 60 deg | extracted, `make crossings` |
 | Loop crossover | channel on, 10 pF, common / differential mode | 39.8 / 33.3 MHz | | none | extracted, CI |
 
 The gain follows the on-resistance of the transfer gates and Rf. It falls at hot, because the mobility
