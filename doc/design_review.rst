@@ -511,6 +511,12 @@ ff_wcs_cold, gives a 2.64 V differential output span, which the outputs still co
 The level shifter's slow-ramp peak rises to 0.155 V only where leakage is highest (fast, hot), still
 below the 0.3 V row.
 
+The table above predates the TIA with cascode compensation, the VHA diode and the shield line.
+`make crossings` was run again on them, with the whole-circuit stability bench and the linearity bench
+on the extracted array, and met every row at every crossing: tia_step 116.5 ns at worst (ss_cold),
+547.5 uA of TIA current, tia_load_margin 68.2 degrees, bias lines within the same windows, gain 3.81
+to 6.59 V/V and nonlinearity 0.104% FS at worst (ff_wcs_cold).
+
 Model, flow and run times
 -------------------------
 
