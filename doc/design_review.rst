@@ -514,7 +514,7 @@ below the 0.3 V row.
 The table above predates the TIA with cascode compensation, the VHA diode and the shield line.
 `make crossings` was run again on them, with the whole-circuit stability bench and the linearity bench
 on the extracted array, and met every row at every crossing: tia_step 116.5 ns at worst (ss_cold),
-547.5 uA of TIA current, tia_load_margin 68.2 degrees, bias lines within the same windows, gain 3.81
+547.5 uA of TIA current, tia_load_margin 68.2 degrees, gain 3.81
 to 6.59 V/V and nonlinearity 0.104% FS at worst (ff_wcs_cold).
 
 Model, flow and run times
