@@ -37,6 +37,14 @@ def figures(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
 
 
+def failed_post(name, folder):
+    """Runs a post that must fail, print no figure, and returns its result for the reason."""
+    result = run_post(name, folder)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    return result
+
+
 # scan
 
 def test_channels_ok_all_on_the_line():
@@ -143,33 +151,25 @@ def test_settling_post_slow_clock_kept_apart(tmp_path):
 ], ids=["missing_edge", "clock_not_slowed", "stop_too_short"])
 def test_settling_post_schedule_broken(tmp_path, slots, named):
     write_table(tmp_path / "settling.txt", settling_waveform(slots=slots))
-    result = run_post("settling_post", tmp_path)
-    assert result.returncode != 0
+    result = failed_post("settling_post", tmp_path)
     assert named in result.stderr
-    assert " = " not in result.stdout
 
 
 def test_settling_post_never_settles(tmp_path):
     write_table(tmp_path / "settling.txt", settling_waveform({12: 200e-9}))
-    result = run_post("settling_post", tmp_path)
-    assert result.returncode != 0
+    result = failed_post("settling_post", tmp_path)
     assert "restart_2us" in result.stderr
-    assert " = " not in result.stdout
 
 
 def test_settling_post_missing_edge(tmp_path):
     data = settling_waveform()
     data["en1"][:] = 0
     write_table(tmp_path / "settling.txt", data)
-    result = run_post("settling_post", tmp_path)
-    assert result.returncode != 0
-    assert "settle_ns" not in result.stdout
+    failed_post("settling_post", tmp_path)
 
 
 def test_settling_post_missing_file(tmp_path):
-    result = run_post("settling_post", tmp_path)
-    assert result.returncode != 0
-    assert "settle_ns" not in result.stdout
+    failed_post("settling_post", tmp_path)
 
 
 # start-up
@@ -291,10 +291,8 @@ def test_overload_stop_post_worst_in_both_orders(tmp_path):
 ], ids=["missing_edge", "short_stop", "not_overloaded"])
 def test_overload_stop_post_schedule_broken(tmp_path, slots, overload, named):
     write_table(tmp_path / "overload_stop.txt", overload_stop_waveform([16e-9] * 3, slots, overload))
-    result = run_post("overload_stop_post", tmp_path)
-    assert result.returncode != 0
+    result = failed_post("overload_stop_post", tmp_path)
     assert named in result.stderr
-    assert " = " not in result.stdout
 
 
 def test_overload_stop_post_slow_tail(tmp_path):
@@ -306,9 +304,7 @@ def test_overload_stop_post_slow_tail(tmp_path):
 
 
 def test_overload_stop_post_missing_file(tmp_path):
-    result = run_post("overload_stop_post", tmp_path)
-    assert result.returncode != 0
-    assert " = " not in result.stdout
+    failed_post("overload_stop_post", tmp_path)
 
 
 # input charge, from pulses of known charge at the deck's edges
@@ -368,22 +364,17 @@ def test_input_charge_post_missing_edge(tmp_path):
     data = charge_waveform()
     data["en4"][:] = 0
     write_table(tmp_path / "input_charge.txt", data)
-    result = run_post("input_charge_post", tmp_path)
-    assert result.returncode != 0
-    assert " = " not in result.stdout
+    failed_post("input_charge_post", tmp_path)
 
 
 def test_input_charge_post_run_too_short(tmp_path):
     write_table(tmp_path / "input_charge.txt", charge_waveform(stop=5.4e-6))
-    result = run_post("input_charge_post", tmp_path)
-    assert result.returncode != 0
+    result = failed_post("input_charge_post", tmp_path)
     assert "leaves the run" in result.stderr
 
 
 def test_input_charge_post_missing_file(tmp_path):
-    result = run_post("input_charge_post", tmp_path)
-    assert result.returncode != 0
-    assert " = " not in result.stdout
+    failed_post("input_charge_post", tmp_path)
 
 
 # noise operating point
