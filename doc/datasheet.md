@@ -86,8 +86,8 @@ with run low or with an empty mask, the idle set keeps the bias lines loaded as 
 length of the break does not matter. The settling bench shows this in one chained run: after a long
 idle, for stops of 20 ns to 2 us, for an 80 ns stop right after a channel overloaded for 2.2 us, for a
 400 ns empty mask and for the 200 ns break of a 10 MHz clock. benches/overload_stop.sp, outside CI,
-adds a 240 ns stop and the plain 40 ns break after an overloaded channel. Clocks below 10 MHz were not
-run. The level shifters add 0.4 to
+adds a 240 ns stop and the plain 40 ns break after an overloaded channel, at tt only. Clocks below
+10 MHz were not run, nor an overloaded channel followed by an empty mask or a 10 MHz break. The level shifters add 0.4 to
 0.75 ns to a rising enable and 1.6 to 2.2 ns to a falling one (block bench level_flip over the
 crossings, schematic). Settling is counted from the enable edge at the channel.
 
