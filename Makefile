@@ -30,7 +30,7 @@ flow:
 # array layout, drawn with the kit's PCells
 gds: build/gds/amux_array.gds
 
-build/gds/amux_array.gds: layout/amux_array.py spice/amux_channel.sp spice/amux_idle.sp
+build/gds/amux_array.gds: layout/amux_array.py layout/drawing.py spice/amux_channel.sp spice/amux_idle.sp
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/amux_array.py $@
 
