@@ -27,16 +27,21 @@ build/rtl/amux_sequencer_gates.cdl: build/rtl/amux_sequencer_gates.v flow/gates_
 flow:
 	bash flow/run_flow.sh build/flow
 
-# array layout, drawn with the kit's PCells
-gds: build/gds/amux_array.gds
+# layouts, drawn with the kit's PCells
+gds: build/gds/amux_array.gds build/gds/amux_tia.gds
 
 build/gds/amux_array.gds: layout/amux_array.py layout/drawing.py spice/amux_channel.sp spice/amux_idle.sp
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/amux_array.py $@
 
-# the layout picture in doc/, committed, so this is not part of all
-plots: build/gds/amux_array.gds layout/layout_png.py
+build/gds/amux_tia.gds: layout/amux_tia.py layout/drawing.py spice/amux_tia.sp
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/amux_tia.py $@
+
+# the layout pictures in doc/, committed, so this is not part of all
+plots: gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py build/gds/amux_array.gds doc/amux_array_layout.png 1200
+	$(PYTHON_EXE) layout/layout_png.py build/gds/amux_tia.gds doc/amux_tia_layout.png 1000
 
 # the datasheet curves in doc/, committed, from whole-circuit runs at tt and the locked corners,
 # then the gain over supply and input common mode that the datasheet quotes
@@ -60,8 +65,9 @@ interface: all
 	  --out build/interface/rsource_280k; grep -q missed build/interface/rsource_280k/spec/table.md
 
 # the project's own measurement of LU.b and the wide-metal spacing
-rules: build/gds/amux_array.gds
-	$(PYTHON_EXE) layout/check_rules.py $<
+rules: gds
+	$(PYTHON_EXE) layout/check_rules.py build/gds/amux_array.gds
+	$(PYTHON_EXE) layout/check_rules.py build/gds/amux_tia.gds
 
 # the checks that CI runs
 test: all rules pytest signoff pending

@@ -3,31 +3,37 @@
 .subckt amux_tia IN FB OUT VM VHT VDD VSS
 
 * first stage
-xtail tail VHT VDD VDD sg13_hv_pmos w=100u l=2u          ; 10x the VHT reference, 100 uA
-xin1 d1 IN tail tail sg13_hv_pmos w=60u l=0.5u
-xin2 x1 VM tail tail sg13_hv_pmos w=60u l=0.5u
-xcas1 d1 vcas k1 VSS sg13_hv_nmos w=40u l=0.5u
-xcas2 x1 vcas k2 VSS sg13_hv_nmos w=40u l=0.5u
-xld1 k1 d1 VSS VSS sg13_hv_nmos w=20u l=1u              ; long, the TIA's main flicker source
-xld2 k2 d1 VSS VSS sg13_hv_nmos w=20u l=1u
+xtail tail VHT VDD VDD sg13_hv_pmos w=100u l=2u ng=5     ; 10x the VHT reference, 100 uA
+xin1 d1 IN tail tail sg13_hv_pmos w=60u l=0.5u ng=6
+xin2 x1 VM tail tail sg13_hv_pmos w=60u l=0.5u ng=6
+xcas1 d1 vcas k1 VSS sg13_hv_nmos w=40u l=0.5u ng=4
+xcas2 x1 vcas k2 VSS sg13_hv_nmos w=40u l=0.5u ng=4
+xld1 k1 d1 VSS VSS sg13_hv_nmos w=20u l=1u ng=2         ; long, the TIA's main flicker source
+xld2 k2 d1 VSS VSS sg13_hv_nmos w=20u l=1u ng=2
 
 * cascode bias
 xcb1 vcas VHT VDD VDD sg13_hv_pmos w=10u l=2u            ; 10 uA
 xcb2 vcas vcas VSS VSS sg13_hv_nmos w=1.5u l=2u          ; holds k1 and k2 near 0.3 V
 
 * output stage
-xsrc OUT VHT VDD VDD sg13_hv_pmos w=40u l=2u m=11        ; 440 uA
-xdrv OUT x1 VSS VSS sg13_hv_nmos w=150u l=0.5u
+xsrc OUT VHT VDD VDD sg13_hv_pmos w=440u l=2u ng=22      ; 440 uA
+xdrv OUT x1 VSS VSS sg13_hv_nmos w=150u l=0.5u ng=15
 
 * compensation
 * Cc returns to the cascode source k2 instead of x1. The output pole then sits near gm2 Cc / (C1 CL)
 * instead of gm2 / CL, so one Cc holds the loop from 1 to 20 pF of ADC load at the crossover that
 * 0.1% settling needs.
-xcc k2 OUT cap_cmim w=31u l=31u                          ; 1.45 pF
+xcc k2 OUT cap_cmim w=31u l=31u                          ; 1.45 pF, Metal5 plate on OUT
 
 * feedback network
-xrf FB IN VSS rppd w=1u l=155.5u b=0                     ; 40 kOhm
-xcf FB IN cap_cmim w=16.3u l=16.3u                       ; 0.4 pF
+* Rf is five straight segments, so that the layout needs no bends. Each carries two contact heads,
+* which is why their length adds up to slightly less than one 155.5 um strip.
+xrf1 FB rf1 VSS rppd w=1u l=30.88u b=0                   ; 40 kOhm in all
+xrf2 rf1 rf2 VSS rppd w=1u l=30.88u b=0
+xrf3 rf2 rf3 VSS rppd w=1u l=30.88u b=0
+xrf4 rf3 rf4 VSS rppd w=1u l=30.88u b=0
+xrf5 rf4 IN VSS rppd w=1u l=30.88u b=0
+xcf IN FB cap_cmim w=16.3u l=16.3u                       ; 0.4 pF, Metal5 plate on FB
 
 * reference decoupling
 * In overload the first stage swings and xin2's gate carries that charge into VM. This local cap
