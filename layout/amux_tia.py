@@ -3,7 +3,7 @@
 import os
 import sys
 
-from drawing import (DEVICE_GAP, ISLAND_GAP, PAD, SPICE, TAP, TAP_GAP, TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Kit,
+from drawing import (DEVICE_GAP, PAD, SPICE, TAP, TAP_GAP, TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Kit,
                      Row, Sheet, db, read_sizes)
 
 # kit rule values (um)
@@ -15,10 +15,9 @@ MIM_PLATE = 0.60         # MIM.c, the PCell's Metal5 around the MIM
 WELL_SPACE = 6.0         # NW.b1, and NBL.c between the nBuLay that the kit derives from both wells
 
 # floorplan (um)
-N_DEPTH, PAIR_DEPTH, P_DEPTH = 10.0, 10.0, 20.0
+N_DEPTH, PAIR_DEPTH, P_DEPTH = 18.75, 15.0, 27.5
 CHANNEL = 1.8            # between the NMOS bars and the pair's bars
 BLOCK_X = 35.0           # left end of the transistor rows, right of Cc
-RES_PITCH = 2.6
 PLATE_SPACE = 1.0
 TIE_OFFSET = 1.0         # from a source row's gate edge to the tie past its bars
 
@@ -64,8 +63,7 @@ def tia(kit, sizes):
     edge_n = TAP + TAP_GAP + N_DEPTH
     low = Row(sheet, sizes, "n", edge_n, +1, N_DEPTH, "VSS", N_TRACKS, N_BARS)
     low.x = BLOCK_X + 1.0 - DEVICE_GAP
-    low.group("xdrv", [(["VSS", "OUT"] * 7 + ["VSS", "OUT"], ["x1"] * 15)], "VSS", DEVICE_GAP)
-    drive = low.devices[-2]
+    drive = low.add(None, "xdrv", ["VSS", "OUT"] * 4 + ["VSS"], ["x1"] * 8)
     low.group("xld1", [(["k1", "VSS", "k2", "VSS", "k1"], ["d1"] * 4)], "VSS", DEVICE_GAP)
     low.group("xcas1", [(["d1", "k1", "d1"], ["vcas"] * 2),
                         (["x1", "k2", "x1", "k2", "x1"], ["vcas"] * 4),
@@ -78,11 +76,10 @@ def tia(kit, sizes):
     # input pair in a well of its own, tied to the tail, rail above
     edge_pair = edge_n + CHANNEL + 1.8 + 1.2
     pair = Row(sheet, sizes, "p", edge_pair, -1, PAIR_DEPTH, "tail", PAIR_TRACKS, PAIR_BARS)
-    pattern = ["d1", "tail", "x1", "tail"] * 3 + ["d1"]
-    gates = ["IN", "VM", "VM", "IN"] * 3
+    pattern = ["d1", "tail", "x1", "tail"] * 2 + ["d1"]
+    gates = ["IN", "VM", "VM", "IN"] * 2
     pair.x = cascodes[0].x - DEVICE_GAP
     pair.group("xin1", [(pattern, gates)], "tail", DEVICE_GAP)
-    inputs = pair.devices[1]
     pair.finish()
     pair_left, pair_right = pair.devices[0].x, pair.x
 
@@ -91,17 +88,15 @@ def tia(kit, sizes):
     edge_p1 = tail_well_top + WELL_SPACE + WELL_ENCLOSURE + TIE_OFFSET + TAP
     high = Row(sheet, sizes, "p", edge_p1, -1, P_DEPTH, "VDD", P1_TRACKS, P_BARS)
     high.x = BLOCK_X + 1.0 - DEVICE_GAP
-    high.add(None, "xsrc", ["VDD", "VDD"], ["VDD"], dummy=True)
-    high.add(None, "xsrc", ["VDD", "OUT"] * 4 + ["VDD"], ["VHT"] * 8, gap=ISLAND_GAP)
-    high.add(None, "xtail", ["tail", "VDD"] * 2 + ["tail", "VDD"], ["VHT"] * 5)
+    high.add(None, "xsrc", ["VDD", "OUT"] * 4 + ["VDD"], ["VHT"] * 8)
+    high.add(None, "xtail", ["VDD", "tail"] * 2 + ["VDD"], ["VHT"] * 4)
     bias = high.add(None, "xcb1", ["vcas", "VDD"], ["VHT"])
-    high.add(None, "xsrc", ["VDD", "VDD"], ["VDD"], dummy=True)
     high.finish()
 
     edge_p2 = high.rail + TAP / 2 + TAP_GAP + P_DEPTH
     top = Row(sheet, sizes, "p", edge_p2, +1, P_DEPTH, "VDD", P2_TRACKS, P_BARS)
     top.x = BLOCK_X + 1.0 - DEVICE_GAP
-    top.group("xsrc", [(["VDD", "OUT"] * 7 + ["VDD"], ["VHT"] * 14)], "VDD", DEVICE_GAP)
+    top.add(None, "xsrc", ["VDD", "OUT"] * 4 + ["VDD"], ["VHT"] * 8)
     top.finish()
     right = max(n_right, high.x, top.x) + 1.0
 
@@ -162,40 +157,31 @@ def tia(kit, sizes):
     sheet.stack(x_k2, y_k2, 2, 4)
     low.track_x["k2"].append(x_k2)
 
-    # Rf, five segments in series right of the rows, IN at the bottom of the first
+    # Rf, one rppd folded once right of the rows, both ends at the bottom: IN on the left, FB on the right
     in_y = pair.bar_y("IN")
     res_x = right + 2.0
-    segment = sizes["xrf1"][1]
-    ends = []
-    for k in range(5):
-        x = res_x + RES_PITCH * k
-        sheet.place(kit.cell("rppd", w=1.0, l=segment, b="0"), x, in_y + 0.28)
-        ends.append((x + 0.5, in_y, in_y + 0.28 + segment + 0.28))
-    for k in range(4):
-        x1, bottom, top_y = ends[k]
-        x2 = ends[k + 1][0]
-        y = top_y if k % 2 == 0 else bottom
-        sheet.box("m1", x1 - 0.48, y - 0.15, x2 + 0.48, y + 0.15)
-    fb_x, _, fb_y = ends[4]
+    sheet.place(kit.cell("rppd", w=1.0, l=sizes["xrf"][1], b="1"), res_x, in_y + 0.28)
+    in_x, fb_x = res_x + 0.5, res_x + 1.68
 
-    # input: the pair's IN bar out to Rf on Metal1 and on to Cf's top plate on Metal2
-    pair.bar_x["IN"].append(ends[0][0])
+    # input: the pair's IN bar out to Rf on Metal1, and under FB on Metal2 to Cf's top plate
+    pair.bar_x["IN"].append(in_x)
     cf_side = sizes["xcf"][0]
-    cf = capacitor(sheet, ends[4][0] + 2.5 + MIM_PLATE, fb_y - cf_side + 1.0, cf_side)
+    cf = capacitor(sheet, res_x + 6.0, in_y + 24.0, cf_side)
     x_cf = cf.left + cf_side / 2
     y_cf = cf.bottom - MIM_PLATE - PLATE_SPACE - 0.3
     top_plate_tap(sheet, cf, x_cf, y_cf)
     sheet.stack(x_cf, y_cf, 2, 4)
     y_in = in_y - 1.4
-    sheet.stack(ends[0][0] + 0.8, in_y, 1, 2)
-    pair.bar_x["IN"].append(ends[0][0] + 1.05)
-    sheet.box("m2", ends[0][0] + 0.6, y_in - 0.15, ends[0][0] + 1.0, in_y + 0.2)
-    sheet.box("m2", ends[0][0] + 0.6, y_in - 0.15, x_cf + 0.2, y_in + 0.15)
+    sheet.stack(in_x - 0.8, in_y, 1, 2)
+    sheet.box("m2", in_x - 1.0, y_in - 0.15, in_x - 0.6, in_y + 0.2)
+    sheet.box("m2", in_x - 1.0, y_in - 0.15, x_cf + 0.2, y_in + 0.15)
     sheet.box("m2", x_cf - 0.2, y_in - 0.15, x_cf + 0.2, y_cf + 0.2)
 
-    # FB: the far end of Rf to Cf's Metal5 plate
-    sheet.box("m1", fb_x - 0.48, fb_y - 0.15, cf.left + 1.0, fb_y + 0.15)
-    sheet.stack(cf.left + 0.7, fb_y, 1, 5)
+    # FB: the other end of Rf up to Cf's Metal5 plate
+    x_fb = cf.left + 0.7
+    sheet.box("m1", fb_x - 0.48, in_y - 0.15, x_fb + 0.2, in_y + 0.15)
+    sheet.box("m1", x_fb - 0.2, in_y - 0.15, x_fb + 0.2, cf.bottom + 1.2)
+    sheet.stack(x_fb, cf.bottom + 1.0, 1, 5)
 
     # Cvm, right of Cf: Metal5 plate on VSS, TopMetal1 on VM
     vm_side = sizes["xcvm"][0]
@@ -222,9 +208,9 @@ def tia(kit, sizes):
     sheet.label(1, "VDD", BLOCK_X + 0.5, high.rail)
     sheet.label(4, "OUT", x_out, (edge_n + edge_p1) / 2)
     sheet.label(4, "VHT", x_vht, (high.bar_y("VHT") + top.bar_y("VHT")) / 2)
-    sheet.label(1, "IN", ends[0][0], in_y)
+    sheet.label(1, "IN", in_x, in_y)
     sheet.label(3, "VM", x_vm - 2.0, y_vm)
-    sheet.label(1, "FB", cf.left - 0.5, fb_y)
+    sheet.label(1, "FB", x_fb, in_y)
     return sheet, cvm.right + MIM_PLATE, tie_high + TAP + WELL_ENCLOSURE
 
 

@@ -3,9 +3,9 @@
 .subckt amux_tia IN FB OUT VM VHT VDD VSS
 
 * first stage
-xtail tail VHT VDD VDD sg13_hv_pmos w=100u l=2u ng=5     ; 10x the VHT reference, 100 uA
-xin1 d1 IN tail tail sg13_hv_pmos w=60u l=0.5u ng=6
-xin2 x1 VM tail tail sg13_hv_pmos w=60u l=0.5u ng=6
+xtail tail VHT VDD VDD sg13_hv_pmos w=100u l=2u ng=4     ; 10x the VHT reference, 100 uA
+xin1 d1 IN tail tail sg13_hv_pmos w=60u l=0.5u ng=4
+xin2 x1 VM tail tail sg13_hv_pmos w=60u l=0.5u ng=4
 xcas1 d1 vcas k1 VSS sg13_hv_nmos w=40u l=0.5u ng=4
 xcas2 x1 vcas k2 VSS sg13_hv_nmos w=40u l=0.5u ng=4
 xld1 k1 d1 VSS VSS sg13_hv_nmos w=20u l=1u ng=2         ; long, the TIA's main flicker source
@@ -16,8 +16,8 @@ xcb1 vcas VHT VDD VDD sg13_hv_pmos w=10u l=2u            ; 10 uA
 xcb2 vcas vcas VSS VSS sg13_hv_nmos w=1.5u l=2u          ; holds k1 and k2 near 0.3 V
 
 * output stage
-xsrc OUT VHT VDD VDD sg13_hv_pmos w=440u l=2u ng=22      ; 440 uA
-xdrv OUT x1 VSS VSS sg13_hv_nmos w=150u l=0.5u ng=15
+xsrc OUT VHT VDD VDD sg13_hv_pmos w=440u l=2u ng=16      ; 440 uA
+xdrv OUT x1 VSS VSS sg13_hv_nmos w=150u l=0.5u ng=8
 
 * compensation
 * Cc returns to the cascode source k2 instead of x1. The output pole then sits near gm2 Cc / (C1 CL)
@@ -26,13 +26,7 @@ xdrv OUT x1 VSS VSS sg13_hv_nmos w=150u l=0.5u ng=15
 xcc k2 OUT cap_cmim w=31u l=31u                          ; 1.45 pF, Metal5 plate on OUT
 
 * feedback network
-* Rf is five straight segments, so that the layout needs no bends. Each carries two contact heads,
-* which is why their length adds up to slightly less than one 155.5 um strip.
-xrf1 FB rf1 VSS rppd w=1u l=30.88u b=0                   ; 40 kOhm in all
-xrf2 rf1 rf2 VSS rppd w=1u l=30.88u b=0
-xrf3 rf2 rf3 VSS rppd w=1u l=30.88u b=0
-xrf4 rf3 rf4 VSS rppd w=1u l=30.88u b=0
-xrf5 rf4 IN VSS rppd w=1u l=30.88u b=0
+xrf FB IN VSS rppd w=1u l=77.115u b=1                    ; 40 kOhm, folded once
 xcf IN FB cap_cmim w=16.3u l=16.3u                       ; 0.4 pF, Metal5 plate on FB
 
 * reference decoupling

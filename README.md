@@ -79,12 +79,14 @@ low and 1,272 uA with one channel on at tt (idle_supply bench).
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the
 benches at every corner, draws the mismatch samples, applies the planted faults and holds each figure to
-the limits of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Two
+the limits of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Three
 configurations are run. signoff/amux_array.toml judges the drawn array (DRC, LVS, extraction, the
-array_nonlinearity row and the planted layout and schematic faults), and signoff/anode_mux.toml judges the
-whole mux, with the extracted array in every whole-circuit bench, the channel model (model bench) and the
-sequencer's logic benches and stock OpenROAD flow (sequencer and flow benches). Their limits are locked
-copies in signoff/amux_array.limits.toml and signoff/anode_mux.limits.toml.
+array_nonlinearity row and the planted layout and schematic faults), signoff/amux_tia.toml the drawn TIA
+(DRC, LVS, extraction, the tia_stability row and a planted layout fault), and signoff/anode_mux.toml the
+whole mux, with the extracted array and TIAs in every whole-circuit bench, the channel model (model
+bench) and the sequencer's logic benches and stock OpenROAD flow (sequencer and flow benches). Their
+limits are locked copies in signoff/amux_array.limits.toml, signoff/amux_tia.limits.toml and
+signoff/anode_mux.limits.toml.
 
 ## Getting started
 
@@ -109,8 +111,8 @@ A few targets stay outside CI because they are long or write committed files:
 | `signoff sim signoff/anode_mux.toml overload_stop` | a channel overloaded for 2.2 us, then an 80 ns stop, a 240 ns stop or the plain 40 ns break before a full-scale channel (benches/overload_stop.sp, no row) |
 | `make interface` | the charge that the inputs draw at enable edges (benches/input_charge.sp) at every locked corner, and the settling bench with 250 and 280 kOhm in every input leg at tt, ss_cold and ss_hot, into build/interface |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow |
-| `make plots` | doc/amux_array_layout.png from the GDS |
-| `make gds`, `make rules` | the array's GDS, and LU.b and the wide-metal spacing measured on it by layout/check_rules.py |
+| `make plots` | doc/amux_array_layout.png and doc/amux_tia_layout.png from the GDS |
+| `make gds`, `make rules` | the array's and the TIA's GDS, and LU.b and the wide-metal spacing measured on both by layout/check_rules.py |
 
 Run times on this machine (8 cores): the last clean-clone CI run took 24 min 39 s, within the 30
 minutes that CI aims at. Its signoff run of signoff/anode_mux.toml took 22 min 57 s for its benches and
@@ -138,7 +140,7 @@ longest bench at tt is the supply bench (about 12 minutes).
 | amux_channel | spice/amux_channel.sp | complementary input pairs (PMOS in the VDD well), four tails, two transfer gates, tail and drain enable switches, parking switches, ENB inverter |
 | amux_idle | spice/amux_idle.sp | a spare tail set, off the bus, that conducts whenever no enable is high |
 | amux_array | spice/amux_array.sp, layout/amux_array.py | eight channels and the idle set on IOP/ION, drawn at a 60 um pitch (562 x 155 um) |
-| amux_tia | spice/amux_tia.sp | two-stage Miller op-amp with a cascoded first-stage mirror and Cc returned to the cascode source (indirect compensation), Rf 40 kOhm, Cf 0.4 pF and VM decoupling, no clamps |
+| amux_tia | spice/amux_tia.sp, layout/amux_tia.py | two-stage Miller op-amp with a cascoded first-stage mirror and Cc returned to the cascode source (indirect compensation), Rf 40 kOhm, Cf 0.4 pF and VM decoupling, no clamps, drawn at 140 x 109 um |
 | amux_level | spice/amux_level.sp | 1.2 V to 3.3 V level shifter that wakes with its output low |
 | anode_mux | spice/anode_mux.sp | top level |
 | amux_sequencer | rtl/amux_sequencer.sv | one-hot scan with a two-cycle break before every channel |
@@ -182,7 +184,19 @@ idle netlists, so a change there reaches the layout and LVS.
 
 ![amux_array layout](doc/amux_array_layout.png)
 
-The picture was drawn by `make plots` from the GDS that `make gds` writes.
+layout/amux_tia.py draws one TIA and writes build/gds/amux_tia.gds. Both layout scripts import the kit's
+PCells, the rule values and the rows of devices from layout/drawing.py. The NMOS row holds the output
+driver, the mirror load (ABBA) and the cascodes (A BB A), each group between shorted dummies, and the
+input pair sits above it in a well of its own tied to the tail, interleaved A BB AA BB A with dummies.
+The PMOS output source, the tail and the cascode bias fill two rows in the VDD well, with a tie on each
+side. Cc sits left of the rows, and Rf (one rppd folded once), Cf and the VM capacitor to the
+right, so IN runs from the pair's gate bar straight to Rf and Cf and passes no wire of OUT. The
+extraction has no capacitance from OUT to IN, and from FB, which the top level joins to OUT, only Cf and
+1.5 fF of wiring beside it.
+
+![amux_tia layout](doc/amux_tia_layout.png)
+
+The pictures were drawn by `make plots` from the GDS that `make gds` writes.
 
 ## What is still open
 

@@ -367,3 +367,36 @@ tt with "timestep too small" in the kit buffer that drives the clock (`make typi
 100 ps edges. With 200 ps edges on the clock, reset and run sources the bench reads 1.3165 mA at tt,
 and with 100 ps edges and a 0.1 ns first step it reads 1.3164 mA (signoff sim, both). The sources now
 have 200 ps edges.
+
+## TIA layout, first draws
+
+The first draw of layout/amux_tia.py failed DRC and LVS in four places. The source rows were 20 um deep
+with their tie on one side, so their far edge lay 20.6 um from it (LU.a). A second VDD tie now runs past
+the bars of each source row. The M4 strap from Cc's Metal5 plate to the output ran over the M4 landing
+of k2, which shorted Cc (LVS found two capacitors of three), and it now leaves at a height of its own.
+The VM landing was stacked up to Metal4 with no Metal4 above it (M4.c1), and the TopMetal1 tab of Cc
+reached 30 nm past the plate's own TopMetal1 (TM1.a). The first LVS also showed the IN label on bare
+Metal1 past the end of the bar, and Cf's plates the other way round from the schematic, whose first
+terminal is the top plate.
+
+## TIA fingers and run time
+
+The first clean draw had 80 transistors in each TIA once extracted, one for each finger and dummy,
+against 11 in the schematic. With both TIAs extracted, stability ran about 25% longer and settling about 20%
+longer at every corner (signoff sim at the four locked corners, against the same benches with the TIA's
+schematic). Scaled from the 157 CPU-minutes of the last CI run, that would have taken a CI run's
+benches to about 190, over their 189. Since run time follows the
+device count, the rows were redrawn with wider fingers where LU.a allows it: 18.75 um for the output
+NMOS, 15 um for the input pair and 27.5 um for the PMOS sources, which now have a tie on each side. The
+output rows lost their dummies, which matched nothing. The extracted TIA now has 56 transistors.
+
+## Rf in segments and the DC search
+
+Rf was first drawn as five straight rppd segments in series, with the schematic split the same way, so
+that the layout needed no bend. The noise bench's DC search then failed at tt on the schematic as well as
+on the extracted TIA (gmin and source stepping both), where one 155.5 um rppd had converged by source
+stepping. Rf is now one rppd folded once (b=1, 2 x 77.1 um), which the extraction reads back with the
+same length and bend. With the TIAs extracted, the search at tt still failed, and it converges with a
+100 TOhm shunt on every node (.options rshunt=1e14 in benches/noise.sp). The noise at tt reads 10.504
+uVrms with the shunts, against 10.506 uVrms from the transient start without them (ngspice alone on the
+signoff sim run folder).
