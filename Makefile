@@ -41,7 +41,7 @@ build/gds/amux_tia.gds: layout/amux_tia.py layout/drawing.py spice/amux_tia.sp
 # the layout pictures in doc/, committed, so this is not part of all
 plots: gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py build/gds/amux_array.gds doc/amux_array_layout.png 1200
-	$(PYTHON_EXE) layout/layout_png.py build/gds/amux_tia.gds doc/amux_tia_layout.png 1000
+	$(PYTHON_EXE) layout/layout_png.py build/gds/amux_tia.gds doc/amux_tia_layout.png 800
 
 # the datasheet curves in doc/, committed, from whole-circuit runs at tt and the locked corners,
 # then the gain over supply and input common mode that the datasheet quotes

@@ -192,7 +192,7 @@ The PMOS output source, the tail and the cascode bias fill two rows in the VDD w
 side. Cc sits left of the rows, and Rf (one rppd folded once), Cf and the VM capacitor to the
 right, so IN runs from the pair's gate bar straight to Rf and Cf and passes no wire of OUT. The
 extraction has no capacitance from OUT to IN, and from FB, which the top level joins to OUT, only Cf and
-1.5 fF of wiring beside it.
+1.7 fF of wiring beside it.
 
 ![amux_tia layout](doc/amux_tia_layout.png)
 

@@ -237,10 +237,19 @@ this release.
 The array (eight channels and the idle set) is drawn with the kit's PCells by layout/amux_array.py,
 562 x 155 um at a 60 um pitch. Each pair of tails is interleaved ABBA and BAAB over its rows, the input
 pairs are A BB A (NMOS) and A BB AA BB A (PMOS), and IOP and ION run the length of the row on Metal3
-between two VSS lines. DRC is clean and LVS matches. The bias, the TIAs and the level shifters are not
-drawn yet.
+between two VSS lines.
 
 ![amux_array layout](amux_array_layout.png)
+
+Each TIA is drawn by layout/amux_tia.py, 140 x 109 um. The input pair sits in a well of its own, tied to
+the tail, interleaved A BB AA BB A between dummies, and the mirror load and the cascodes are matched
+ABBA and A BB A. Rf is one rppd folded once, and Cf, Cc and the VM capacitor are cap_cmim. IN runs from
+the pair's gates to Rf and Cf and nowhere near OUT, so the extraction has no capacitance from OUT to IN.
+
+![amux_tia layout](amux_tia_layout.png)
+
+DRC is clean and LVS matches for both. The bias generator and the level shifters are not drawn yet and
+are simulated from their schematics.
 
 ## Changes from the 0.35 um original
 
