@@ -123,8 +123,8 @@ Review of the first landing
 
 The landed netlists were read and run with `signoff sim` on the schematic, at the locked corners and at
 crossings. Each case below was fixed at its cause or shown not to be a fault. Runs named "signoff sim" are
-single benches at the named corner, and "the CI run" is the clean-clone run of `.ci/run` that the README's
-table comes from, with the extracted array in every whole-circuit bench.
+single benches at the named corner, and "the CI run" is the clean-clone run of `.ci/run` on that landing,
+with the extracted array in every whole-circuit bench.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +204,8 @@ Review of the model, flow and layout landing
 --------------------------------------------
 
 The landed netlists, with the extracted array, were run in cases that no bench covered. Each case below
-was fixed at its cause. "The CI run" is the clean-clone run of `.ci/run` that the README's table comes
-from, and "signoff sim" a single bench at the named corner.
+was fixed at its cause. "The CI run" is the clean-clone run of `.ci/run` on that landing, and "signoff
+sim" a single bench at the named corner.
 
 .. list-table::
    :header-rows: 1
@@ -265,9 +265,9 @@ Review of the restart and clamp-free TIA landing
 ------------------------------------------------
 
 The landed circuit was run again in cases that no bench covered, where the TIAs meet the rest of the
-mux. "signoff sim" is a single bench at the named corner, and "the CI run" is the clean-clone run that
-the README's table comes from. Every figure is from the whole circuit with the extracted array unless
-the row names a block bench.
+mux. "signoff sim" is a single bench at the named corner, and "the CI run" is the clean-clone run on
+that landing, with the TIAs still on their schematics (section The TIA drawn has the figures since).
+Every figure is from the whole circuit with the extracted array unless the row names a block bench.
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +345,90 @@ the row names a block bench.
        `make typical` ran all 16 benches at tt in 12 min 51 s on 8 cores, with every binding row
        met and status 0, where one after another they took 30 to 53 minutes.
      - `make typical`
+
+The TIA drawn
+-------------
+
+layout/amux_tia.py draws one TIA with the kit's PCells, on the same drawing module as the array
+(layout/drawing.py). The input pair sits in a well of its own, tied to the tail as in the schematic, and
+is interleaved A BB AA BB A between dummies. The mirror load is ABBA and the cascodes A BB A, each between
+dummies. Rf is one rppd folded once, and Cf, Cc and the VM capacitor are cap_cmim, with Metal5 plates on
+FB, OUT and VSS so that IN and k2 get the top plates. DRC is clean, LVS matches, and tia_stability reads
+79.7, 81.6, 80.5 and 77.2 degrees at tt, ss_cold, ss_hot and ff_hot (signoff run of
+signoff/amux_tia.toml, extracted TIA alone). The TIA's schematic alone reads 78.0 degrees at tt in the
+same bench (signoff sim of benches/blocks.toml on the tree before the drawing). A planted fault that
+crosses the pair's drains in the drawing is caught by LVS.
+
+The extracted IN node carries 15.7 fF of wiring: 6.4 fF to VSS, 4.5 fF to the tail, 1.7 fF to FB
+beside Cf, 1.5 fF to VM, 1.4 fF to d1, 0.2 fF to x1 and 0.1 fF to Rf's body, and none to OUT. The bus
+padding of 0.2 pF that the first design carried went with the cascode compensation (N3), and the
+extracted bus was measured
+again on this release with an AC probe on IOP at tt (the extracted array with the schematic bias
+generator, 1 to 21 MHz): 164 fF with every enable low and 193 fF with a channel on, as before. tia_loop
+keeps 164 fF and twice 193 fF as its two buses, and the TIA's own 15.7 fF now comes with its extraction.
+
+Two details of the extraction were checked. Magic puts the body of the rppd on a floating net with
+22.5 fF to its surroundings, which the simulation then loses. The kit's rppd model carries the body's
+capacitance to its bulk terminal by itself (21.9 fF for this size at tt, an AC run of the device
+alone), so the extracted TIA still has it. Magic also gives no well junction, and the pair's well
+(11.7 x 17.5 um) sits on the tail. benches/tia_loop_well.py adds the kit's isolation-box junction of
+that size (27 fF at tt) to the extracted netlist and runs tia_loop at tt. It reads 79.737 degrees
+against 79.743 without the junction (signoff run of signoff/amux_tia.toml, own row
+tia_stability_well). The gap stands in signoff/pending as a tool row, with that row in its place.
+
+Every whole-circuit bench now simulates the extracted array and both extracted TIAs. The table compares
+them with the TIA's schematic (signoff sim of the stability, settling and noise benches at the four
+locked corners, before on the tree before the drawing and after on this one, the array extracted in
+both).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure, before / after
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - stability, 10 pF, degrees
+     - 80.5 / 82.6
+     - 83.5 / 85.4
+     - 82.8 / 84.7
+     - 76.4 / 78.8
+   * - stability_light, 1 pF, degrees
+     - 86.2 / 87.7
+     - 88.4 / 89.6
+     - 87.7 / 89.0
+     - 83.4 / 85.1
+   * - stability_heavy, 20 pF, degrees
+     - 71.8 / 76.1
+     - 76.9 / 79.9
+     - 76.3 / 79.1
+     - 64.5 / 69.5
+   * - settling, ns
+     - 81.1 / 82.9
+     - 106.0 / 107.5
+     - 103.1 / 105.0
+     - 50.9 / 53.6
+   * - settling after idle, ns
+     - 87.6 / 89.6
+     - 113.6 / 115.1
+     - 111.0 / 112.9
+     - 53.6 / 57.8
+   * - restart_settling, ns
+     - 90.6 / 92.4
+     - 115.0 / 116.5
+     - 112.5 / 114.2
+     - 54.8 / 59.4
+   * - noise, 100 Hz to 10 kHz, uVrms
+     - 10.50 / 10.50
+     - 9.67 / 9.68
+     - 12.96 / 12.96
+     - 11.64 / 11.64
+
+The extracted TIAs settle 1.5 to 4.6 ns later and keep 2 to 5 degrees more phase margin, most with
+20 pF. We have not traced either shift to one node. The schematic was the more pessimistic of the two
+for the loop, and settling keeps more than 130 ns to its 250 ns limit at every corner.
 
 Changes to the architecture
 ---------------------------
@@ -516,6 +600,12 @@ The table above predates the TIA with cascode compensation, the VHA diode and th
 on the extracted array, and met every row at every crossing: tia_step 116.5 ns at worst (ss_cold),
 547.5 uA of TIA current, tia_load_margin 68.2 degrees, gain 3.81
 to 6.59 V/V and nonlinearity 0.104% FS at worst (ff_wcs_cold).
+
+With the TIA drawn, `make crossings` simulates the extracted TIA in its block benches and in the
+whole-circuit stability and linearity benches, and met every row at every crossing again (9 min 28 s on
+8 cores): stability 78.7, 85.0 and 69.5 degrees with 10, 1 and 20 pF at worst (ff_bcs_hot_lv),
+tia_phase_margin 77.1 and tia_load_margin 71.0 degrees (ff_bcs_hot_lv), tia_step 117.1 ns (ss_cold),
+548.1 uA of TIA current, gain 3.81 to 6.59 V/V and nonlinearity 0.104% FS at worst (ff_wcs_cold).
 
 Model, flow and run times
 -------------------------

@@ -27,53 +27,57 @@ bus, so it draws no current.
 ## Results
 
 Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run`, which calls
-`signoff run` on signoff/amux_array.toml and signoff/anode_mux.toml) at the corners tt (3.3 V, 27 C),
+`signoff run` on signoff/amux_array.toml, signoff/amux_tia.toml and signoff/anode_mux.toml) at the corners tt (3.3 V, 27 C),
 ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the worst corner is named.
-Every whole-circuit bench simulates the array as extracted from its layout (devices and wiring
-capacitance, no wire resistance), with the bias, the TIAs and the level shifters on their schematics.
-array_nonlinearity is the array alone, extracted.
+Every whole-circuit bench simulates the array and both TIAs as extracted from their layouts (devices
+and wiring capacitance, no wire resistance), with the bias generator and the level shifters on their
+schematics. array_nonlinearity is the array alone, extracted, and tia_stability one TIA alone,
+extracted.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | array_nonlinearity | 1% FS | 0.078% FS | ss_cold | met, extracted |
+| tia_stability | 60 deg | 77.2 deg | ff_hot | met, one TIA alone, extracted, 10 pF, light and heavy bus, zero and full-scale bus current |
 | nonlinearity | 1% FS | 0.078% FS | ss_cold | met, extracted |
-| gain_mismatch, 16 samples | 1.5% | 0.141% | ss_cold | met |
-| gain_mismatch_stretch | 0.5% | 0.141% | ss_cold | met (stretch) |
-| offset, 16 samples | 4 mV | 1.52 mV | tt | met |
-| settling | 250 ns | 106 ns | ss_cold | met, extracted |
-| crosstalk | 0.1% FS | 0.000020% FS | ss_cold | met |
-| stability | 60 deg | 76.4 deg | ff_hot | met in every state in use (channel on at zero and full scale, every enable low), common and differential mode, 10 pF |
+| gain_mismatch, 16 samples | 1.5% | 0.141% | tt | met |
+| gain_mismatch_stretch | 0.5% | 0.141% | tt | met (stretch) |
+| offset, 16 samples | 4 mV | 1.58 mV | tt | met |
+| settling | 250 ns | 107 ns | ss_cold | met, extracted |
+| crosstalk | 0.1% FS | 0.000021% FS | ss_cold | met |
+| stability | 60 deg | 78.8 deg | ff_hot | met in every state in use (channel on at zero and full scale, every enable low), common and differential mode, 10 pF |
 | startup | 20 us | 8.43 us | ss_hot | met |
-| supply_current | 2 mA | 1.317 mA | tt | met |
+| supply_current | 2 mA | 1.318 mA | tt | met |
 | function_typical | 8 channels | 8 | tt | met |
 | function | 8 channels | 8 | every corner | met |
 | model_gain | 0.3% | 0.0003% | tt | met, model from block runs against the whole circuit (extracted) |
-| noise (stretch) | 10 uVrms | 12.96 uVrms | ss_hot | unmet (10.50 uVrms at tt, 9.67 at ss_cold), an estimate from .noise |
+| noise (stretch) | 10 uVrms | 12.96 uVrms | ss_hot | unmet (10.50 uVrms at tt, 9.68 at ss_cold), an estimate from .noise |
 | sequencer_bench | 0 failures | 0 | | met |
 | sequencer_reset | 0 unknown outputs | 0 | | met |
 | flow_routing | 0 violations | 0 | | met, stock ORFS flow |
 | slack_slow, slack_fast | 0 ns | 0.139 ns, 0.168 ns | slow, fast Liberty | met, hold of the run input, 5% derate |
 | enables_high (own row) | 0 | 0 | every corner | met |
-| settling_after_idle (own row) | 250 ns | 114 ns | ss_cold | met |
-| restart_settling (own row) | 250 ns | 115 ns | ss_cold | met, stops of 20 ns to 2 us, an 80 ns stop after a channel overloaded for 2.2 us, and a 400 ns empty mask |
-| settling_10mhz (own row) | 250 ns | 115 ns | ss_cold | met |
-| stability_light (own row) | 60 deg | 83.4 deg | ff_hot | met, 1 pF on each output |
-| stability_heavy (own row) | 60 deg | 64.5 deg | ff_hot | met, 20 pF on each output |
-| overload_recovery (own row) | 250 ns | 100 ns | ss_cold | met |
-| overload_hold (own row) | 0.1% | 0.0031% | ss_cold | met, dwell 14 |
+| settling_after_idle (own row) | 250 ns | 115 ns | ss_cold | met |
+| restart_settling (own row) | 250 ns | 117 ns | ss_cold | met, stops of 20 ns to 2 us, an 80 ns stop after a channel overloaded for 2.2 us, and a 400 ns empty mask |
+| settling_10mhz (own row) | 250 ns | 116 ns | ss_cold | met |
+| stability_light (own row) | 60 deg | 85.1 deg | ff_hot | met, 1 pF on each output |
+| stability_heavy (own row) | 60 deg | 69.5 deg | ff_hot | met, 20 pF on each output |
+| overload_recovery (own row) | 250 ns | 102 ns | ss_cold | met |
+| overload_hold (own row) | 0.1% | 0.0029% | ss_cold | met, dwell 14 |
 | idle_current (own row) | 40 to 65 uA | 46.4 to 47.8 uA | | met |
+| tia_stability_well (own row) | 60 deg | 79.7 deg | tt | met, tia_stability with the input pair's well junction, which the extraction leaves out, added |
 
-DRC is clean and LVS matches (233 devices, 31 ports), and both planted layout and schematic faults of the
-array are caught by LVS. The planted top-level fault, channel 3's inputs crossed where the top level wires
-the array, is caught by model_gain, and the planted logic fault by the sequencer bench. Both
-signoff/amux_array.toml and signoff/anode_mux.toml end in SIGNOFF PASS. The stretch noise row is missed,
-which does not fail a run, and stands in signoff/pending, which CI prints. The linearity bench reads a
-differential gain of 5.03 V/V at tt. The gain follows the transfer gates and Rf over process and
-temperature (4.14 V/V at ss_hot, 5.83 V/V at ss_cold), and `make crossings` reads 6.59 V/V with the
-extracted array at ff devices with wcs passives, -20 C and 3.0 V, where the output swing is widest.
-Every row of benches/blocks.toml, the whole-circuit stability rows among them, is met at every crossing
-there (7 min 54 s on 8 cores). The supply current is 1,319 uA with every enable
-low and 1,272 uA with one channel on at tt (idle_supply bench).
+DRC is clean and LVS matches for the array (233 devices, 31 ports) and for the TIA. Both planted layout
+and schematic faults of the array and the planted layout fault of the TIA are caught by LVS. The planted
+top-level fault, channel 3's inputs crossed where the top level wires the array, is caught by model_gain,
+and the planted logic fault by the sequencer bench. signoff/amux_array.toml, signoff/amux_tia.toml and
+signoff/anode_mux.toml all end in SIGNOFF PASS. The stretch noise row is missed, which does not fail a
+run, and stands in signoff/pending, which CI prints. The linearity bench reads a differential gain of
+5.03 V/V at tt. The gain follows the transfer gates and Rf over process and temperature (4.14 V/V at
+ss_hot, 5.83 V/V at ss_cold), and `make crossings` reads 6.59 V/V with the extracted array and TIAs at ff
+devices with wcs passives, -20 C and 3.0 V, where the output swing is widest. Every row of
+benches/blocks.toml, the whole-circuit stability rows among them, is met at every crossing there (9 min
+28 s on 8 cores). The supply current is 1,320 uA with every enable low and 1,273 uA with one channel on
+at tt (idle_supply bench).
 
 ## Sign-off
 
@@ -105,7 +109,7 @@ A few targets stay outside CI because they are long or write committed files:
 
 | Target | What it does |
 |---|---|
-| `make crossings` | every block bench of benches/blocks.toml and the whole-circuit stability bench (extracted array) once at the crossings outside the locked corners (slow and cold at 3.6 V, fast and hot at 3.0 V with bcs passives, skewed devices when cold, rppd against transistors), side by side, recorded in doc/design_review.rst |
+| `make crossings` | every block bench of benches/blocks.toml and the whole-circuit stability bench (extracted array and TIAs) once at the crossings outside the locked corners (slow and cold at 3.6 V, fast and hot at 3.0 V with bcs passives, skewed devices when cold, rppd against transistors), side by side, recorded in doc/design_review.rst |
 | `make long-scan` | the model bench at tt, then one second of eight tones through the channel model, recorded in doc/long_scan.md |
 | `make datasheet-plots` | the whole-circuit runs behind the datasheet and its four plots (doc/plot_datasheet.py) |
 | `signoff sim signoff/anode_mux.toml overload_stop` | a channel overloaded for 2.2 us, then an 80 ns stop, a 240 ns stop or the plain 40 ns break before a full-scale channel (benches/overload_stop.sp, no row) |
@@ -201,7 +205,10 @@ The pictures were drawn by `make plots` from the GDS that `make gds` writes.
 ## What is still open
 
 Every part of the specification is built. One row is still unmet and stands in signoff/pending, which CI
-prints, with its best figures: the stretch noise row is above 10 uVrms at three of the four corners. The
-bias, the TIAs and the level shifters are not drawn yet, and the TIA and the bias generator stand in
-signoff/pending until they are. doc/design_review.rst holds the review findings and the cases that
+prints, with its best figures: the stretch noise row is above 10 uVrms at three of the four corners.
+Magic extracts no well junction, so the extracted TIAs lack the junction of the input pair's well, which
+sits on the tail. That gap stands in signoff/pending as a tool row, and the own row tia_stability_well
+adds the junction at tt in its place. The
+array and the TIAs are drawn. The bias generator and the level shifters are not drawn yet and are
+simulated from their schematics, and the bias generator stands in signoff/pending until it is. doc/design_review.rst holds the review findings and the cases that
 cover them, and doc/failures.md the design failures met so far.

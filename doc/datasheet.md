@@ -10,7 +10,7 @@ analog rail.
 
 Because the channel is a voltage-to-current converter, the bus stays at the TIAs' virtual ground.
 Switching channels only has to settle the TIA loops, not a large switched capacitance, so a new channel
-settles to 0.1% in 81 ns at typical (settling bench, extracted array, CI run). An off channel is taken off the bus by switches in its tails and drains, and draws no
+settles to 0.1% in 83 ns at typical (settling bench, extracted array and TIAs, CI run). An off channel is taken off the bus by switches in its tails and drains, and draws no
 current.
 
 ## Block diagram
@@ -102,8 +102,8 @@ OpenSTA on its extracted parasitics reads a worst slack of 0.139 ns at the slow 
 Unless stated otherwise, the figures come from the clean-clone CI run of 2026-12-26, which runs every
 bench of signoff/anode_mux.toml at the four locked corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
 -20 C, wcs passives), ss_hot (ss, 3.0 V, 85 C, wcs) and ff_hot (ff, 3.6 V, 85 C, bcs). "Extracted" means
-the whole circuit with the array extracted from its layout (devices and wiring capacitance) and the
-bias, TIAs and level shifters on their schematics. The crossings are the corners outside the lock that
+the whole circuit with the array and both TIAs extracted from their layouts (devices and wiring
+capacitance) and the bias generator and level shifters on their schematics. The crossings are the corners outside the lock that
 `make crossings` runs (doc/design_review.rst, section Crossings).
 
 | Parameter | Conditions | tt | Worst over the locked corners | Limit | Source |
@@ -115,25 +115,26 @@ bias, TIAs and level shifters on their schematics. The crossings are the corners
 | Gain over input common mode | tt, common mode VM - 0.3 V and VM + 0.3 V | | 5.00 and 4.96 V/V | none | extracted, linearity at tt with --at cm=-0.3,0.3 |
 | Nonlinearity | peak deviation from the line, % of the output span | 0.069% FS | 0.078% FS (ss_cold) | 1% FS | extracted, CI |
 | Nonlinearity over the crossings | | | 0.104% FS (ff_wcs_cold) | 1% FS | extracted, `make crossings` |
-| Gain mismatch, sigma | 16 mismatch samples, untrimmed | 0.141% | 0.141% (ss_cold) | 1.5% (stretch 0.5%) | extracted, CI |
-| Input offset, sigma | same samples | 1.52 mV | 1.52 mV (tt) | 4 mV | extracted, CI |
-| Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 81 ns | 106 ns (ss_cold) | 250 ns | extracted, CI |
-| Settling after idle | first channel after a long idle (from the idle operating point) | 88 ns | 114 ns (ss_cold) | 250 ns | extracted, CI |
-| Settling after a stop | run low for 20 ns to 2 us, run low for 80 ns after a channel overloaded for 2.2 us, or the mask empty for 400 ns, then a full-scale channel | 91 ns | 115 ns (ss_cold) | 250 ns | extracted, CI (settling) |
-| Settling at 10 MHz | full-scale channel after the 200 ns break of a 10 MHz scan | 89 ns | 115 ns (ss_cold) | 250 ns | extracted, CI (settling) |
-| Overload recovery to 0.1% | after a channel at 0.8 V differential for 2.2 us, 40 ns break | 69 ns | 100 ns (ss_cold) | 250 ns | extracted, CI |
+| Gain mismatch, sigma | 16 mismatch samples, untrimmed | 0.141% | 0.141% (tt) | 1.5% (stretch 0.5%) | extracted, CI |
+| Input offset, sigma | same samples | 1.58 mV | 1.58 mV (tt) | 4 mV | extracted, CI |
+| Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 83 ns | 107 ns (ss_cold) | 250 ns | extracted, CI |
+| Settling after idle | first channel after a long idle (from the idle operating point) | 90 ns | 115 ns (ss_cold) | 250 ns | extracted, CI |
+| Settling after a stop | run low for 20 ns to 2 us, run low for 80 ns after a channel overloaded for 2.2 us, or the mask empty for 400 ns, then a full-scale channel | 92 ns | 117 ns (ss_cold) | 250 ns | extracted, CI (settling) |
+| Settling at 10 MHz | full-scale channel after the 200 ns break of a 10 MHz scan | 91 ns | 116 ns (ss_cold) | 250 ns | extracted, CI (settling) |
+| Overload recovery to 0.1% | after a channel at 0.8 V differential for 2.2 us, 40 ns break | 72 ns | 102 ns (ss_cold) | 250 ns | extracted, CI |
 | Overload, then a stop | the same overload, then an 80 ns or 240 ns stop or the plain 40 ns break, 0.1% of the step | 90.7 / 89.5 / 80.6 ns | | 250 ns | extracted, overload_stop bench at tt in `make typical` |
-| Error at the ADC's hold after overload | dwell 14, 50 MHz, the channel before at 0.8 V, % of the full-scale span | 0.0007% | 0.0031% (ss_cold) | 0.1% | extracted, CI |
+| Error at the ADC's hold after overload | dwell 14, 50 MHz, the channel before at 0.8 V, % of the full-scale span | 0.0007% | 0.0029% (ss_cold) | 0.1% | extracted, CI |
 | Output in overload | channel at 0.8 V differential | 3.29 V / 6 mV | 0.20 V from VDD and 0.23 V from VSS at ff_hot, within 14 mV of the rails elsewhere | none | extracted, CI |
-| Crosstalk | full-scale step on an unselected channel, 250 ns after | 0.000011% FS | 0.000020% FS (ss_cold) | 0.1% FS | extracted, CI |
+| Crosstalk | full-scale step on an unselected channel, 250 ns after | 0.000011% FS | 0.000021% FS (ss_cold) | 0.1% FS | extracted, CI |
 | Input noise | 100 Hz to 10 kHz, .noise estimate | 10.50 uVrms | 12.96 uVrms (ss_hot) | 10 uVrms (stretch, unmet) | extracted, CI |
-| Supply current | 3.3 V and 1.2 V rails with the bench current, mean over two scan slots | 1.317 mA | | 2 mA at tt | extracted, CI |
-| Supply current, still | 3.3 V rail, every enable low / one channel on | 1.319 / 1.272 mA | 1.335 / 1.287 mA (ff_hot) | none | extracted, CI (idle_supply) |
+| Supply current | 3.3 V and 1.2 V rails with the bench current, mean over two scan slots | 1.318 mA | | 2 mA at tt | extracted, CI |
+| Supply current, still | 3.3 V rail, every enable low / one channel on | 1.320 / 1.273 mA | 1.336 / 1.289 mA (ff_hot) | none | extracted, CI (idle_supply) |
 | Start-up | both rails ramped from zero, VH, VL, VM and both outputs within 1% | 7.45 us | 8.43 us (ss_hot) | 20 us | extracted, CI |
-| TIA phase margin, 10 pF | channel on at zero / at full scale / every enable low, worse of common and differential mode | 80.6 / 80.5 / 80.9 deg | 76.5 / 76.4 / 76.8 deg (ff_hot) | 60 deg | extracted, CI |
-| TIA phase margin, 1 pF and 20 pF | every state and both modes | 86.2 and 71.8 deg | 83.4 and 64.5 deg (ff_hot) | 60 deg | extracted, CI |
-| TIA phase margin over the crossings | 10 / 1 / 20 pF | | 76.3 / 83.3 / 64.4 deg (ff_bcs_hot_lv) | 60 deg | extracted, `make crossings` |
-| Loop crossover | channel on, 10 pF, common / differential mode | 39.8 / 33.3 MHz | | none | extracted, CI |
+| TIA phase margin, 10 pF | channel on at zero / at full scale / every enable low, worse of common and differential mode | 82.7 / 82.6 / 83.0 deg | 78.8 / 78.8 / 79.3 deg (ff_hot) | 60 deg | extracted, CI |
+| TIA phase margin, 1 pF and 20 pF | every state and both modes | 87.7 and 76.1 deg | 85.1 and 69.5 deg (ff_hot) | 60 deg | extracted, CI |
+| TIA phase margin over the crossings | 10 / 1 / 20 pF | | 78.7 / 85.0 / 69.5 deg (ff_bcs_hot_lv) | 60 deg | extracted, `make crossings` |
+| TIA phase margin, one TIA alone | 10 pF, the array's bus and twice it, zero and full-scale bus current (tia_stability) | 79.7 deg | 77.2 deg (ff_hot) | 60 deg | extracted TIA, CI (signoff/amux_tia.toml) |
+| Loop crossover | channel on, 10 pF, common / differential mode | 41.1 / 34.3 MHz | | none | extracted, CI |
 
 The gain follows the on-resistance of the transfer gates and Rf. It falls at hot, because the mobility
 falls, and rises with VDD, because the gates of the transfer gates sit at the rails. No row bounds the
@@ -278,4 +279,4 @@ headroom against matching and flicker noise.
 
 signoff/anode_mux.toml and signoff/amux_array.toml both end in SIGNOFF PASS in the CI run of
 2026-12-26. The stretch noise row is missed, which does not fail a run, and stands with its best figures
-in signoff/pending, beside the TIA and the bias generator, which are not drawn yet.
+in signoff/pending, beside the bias generator, which is not drawn yet.
