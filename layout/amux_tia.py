@@ -3,7 +3,7 @@
 import os
 import sys
 
-from drawing import (DEVICE_GAP, PAD, SPICE, TAP, TAP_GAP, TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Kit,
+from drawing import (BAR_PITCH, DEVICE_GAP, PAD, SPICE, TAP, TAP_GAP, TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Kit,
                      Row, Sheet, db, read_sizes)
 
 # kit rule values (um)
@@ -39,7 +39,7 @@ def capacitor(sheet, x, y, side):
 
 def top_plate_tap(sheet, mim, x, y):
     """TopMetal1 from the MIM out to (x, y), down a TopVia1 to a Metal5 island, and on down to Metal4."""
-    half = TM1_WIDTH / 2
+    half = max(TM1_WIDTH / 2, TOP_VIA / 2 + TOP_VIA_TM1)
     if x < mim.left or x > mim.right:
         inner = mim.left + 1.0 if x < mim.left else mim.right - 1.0
         sheet.box("tm1", inner, y - half, x + (half if x > mim.right else -half), y + half)
@@ -74,7 +74,7 @@ def tia(kit, sizes):
     n_right = low.x
 
     # input pair in a well of its own, tied to the tail, rail above
-    edge_pair = edge_n + CHANNEL + 1.8 + 1.2
+    edge_pair = low.outer() + CHANNEL + BAR_PITCH * max(PAIR_BARS.values()) + 0.6
     pair = Row(sheet, sizes, "p", edge_pair, -1, PAIR_DEPTH, "tail", PAIR_TRACKS, PAIR_BARS)
     pattern = ["d1", "tail", "x1", "tail"] * 2 + ["d1"]
     gates = ["IN", "VM", "VM", "IN"] * 2
