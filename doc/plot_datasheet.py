@@ -23,7 +23,8 @@ BENCHES = ("linearity", "settling", "noise")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 TOLERANCE = 1e-3
-EXTRACTED = "Whole-circuit simulation with amux_array extracted from its layout, the other blocks on their schematics."
+EXTRACTED = ("Whole-circuit simulation with amux_array and amux_tia extracted from their layouts, "
+             "the other blocks on their schematics.")
 SIZE = (8, 5)
 DPI = 100
 
@@ -63,8 +64,10 @@ class Run:
         # the claim on every footer rests on this line of the cells signoff wrote
         cells = self.path("cells.spice")
         with open(cells) as handle:
-            if not any(line.startswith("* amux_array, extracted") for line in handle):
-                raise DatasheetError(f"{cells}: amux_array was not the extracted array in this run")
+            lines = handle.readlines()
+        for block in ("amux_array", "amux_tia"):
+            if not any(line.startswith(f"* {block}, extracted") for line in lines):
+                raise DatasheetError(f"{cells}: {block} was not extracted in this run")
 
     def path(self, name):
         path = os.path.join(self.folder, name)
