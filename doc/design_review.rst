@@ -362,10 +362,11 @@ crosses the pair's drains in the drawing is caught by LVS.
 The extracted IN node carries 15.7 fF of wiring: 6.4 fF to VSS, 4.5 fF to the tail, 1.7 fF to FB
 beside Cf, 1.5 fF to VM, 1.4 fF to d1, 0.2 fF to x1 and 0.1 fF to Rf's body, and none to OUT. The bus
 padding of 0.2 pF that the first design carried went with the cascode compensation (N3), and the
-extracted bus was measured
-again on this release with an AC probe on IOP at tt (the extracted array with the schematic bias
-generator, 1 to 21 MHz): 164 fF with every enable low and 193 fF with a channel on, as before. tia_loop
-keeps 164 fF and twice 193 fF as its two buses, and the TIA's own 15.7 fF now comes with its extraction.
+extracted bus was measured again on this release with an AC probe on IOP at tt (the extracted array
+with the schematic bias generator, 1 to 21 MHz): 164 fF with every enable low and 193 fF with a channel
+on, as before. tia_loop keeps 164 fF and twice 193 fF as its two buses, and the TIA's own 15.7 fF now
+comes with its extraction. No padding is needed, since the loop keeps 77 degrees at worst on the light
+bus and the heavy one alike.
 
 Two details of the extraction were checked. Magic puts the body of the rppd on a floating net with
 22.5 fF to its surroundings, which the simulation then loses. The kit's rppd model carries the body's
