@@ -179,16 +179,14 @@ layout (1.34 fF against 0.28 fF).
 | peak current | 46.9 uA | 50.9 uA | 44.1 uA | 58.9 uA |
 
 These come from `make interface` (benches/input_charge.sp, whole circuit with the extracted array and
-TIAs).
-Negative full scale was not run, and neither was the charge inside a running scan.
+TIAs). Negative full scale was not run, and neither was the charge inside a running scan.
 
 A front end with more source resistance charges that input capacitance more slowly. With the same
 resistance in every input leg, the settling bench still meets 250 ns in every case of its chain with
 250 kOhm (228.0 ns at worst, ss_cold, restart after the overload) and misses with 280 kOhm (250.9 ns
 there), at tt, ss_cold and ss_hot (the runs of `make interface`, whole circuit with the extracted array
-and TIAs; ff_hot
-was not run, and it settles fastest at 1 kOhm). The largest source resistance for the settling figure
-is therefore 250 kOhm. In practice noise bounds it first, because the thermal noise of two 250 kOhm
+and TIAs; ff_hot was not run, and it settles fastest at 1 kOhm). The largest source resistance for the
+settling figure is therefore 250 kOhm. In practice noise bounds it first, because the thermal noise of two 250 kOhm
 legs alone is about 9.1 uVrms from 100 Hz to 10 kHz (hand calculation).
 
 The outputs are specified for 1 to 20 pF each. A SAR ADC loads them with its sampling capacitor while it
