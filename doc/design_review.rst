@@ -660,3 +660,9 @@ design failure "CI over its 30-minute aim" has the options left.
 The restart cases have since moved into the settling bench's chain, which starts at once, and the
 stability bench injects both TIAs together. The clean-clone CI run of this release took 24 min 39 s and
 its benches 157 CPU-minutes (design failure "CI over its 30-minute aim").
+
+With both TIAs extracted, the clean-clone CI run took 28 min 3 s. The deck benches of
+signoff/anode_mux.toml used 172.7 CPU-minutes and those of the TIA's and the array's configurations 10.9,
+183.6 in all, counted as before. The command benches (flow, model and sequencer) add 13.8, which the
+earlier counts left out. The extracted TIAs lengthen the stability and settling runs by 11 to 36%, which
+fewer and wider fingers did not change (design failure "TIA fingers and run time").

@@ -118,17 +118,19 @@ A few targets stay outside CI because they are long or write committed files:
 | `make plots` | doc/amux_array_layout.png and doc/amux_tia_layout.png from the GDS |
 | `make gds`, `make rules` | the array's and the TIA's GDS, and LU.b and the wide-metal spacing measured on both by layout/check_rules.py |
 
-Run times on this machine (8 cores): the last clean-clone CI run took 24 min 39 s, within the 30
-minutes that CI aims at. Its signoff run of signoff/anode_mux.toml took 22 min 57 s for its benches and
-1 min 20 s for the planted faults, and the benches used 157 CPU-minutes, counted for each run from its
-first to its last file in the run folder, against 199 in the run before. A settling run of `make
-interface` shared the machine for the first three minutes. The settling bench takes 41.5 of those
-CPU-minutes (its chain now holds the stops, the overload, the empty mask and the 10 MHz clock, 7 to 14
-minutes a corner), the 32 mismatch runs 39.3, the stability bench 19.6 (36 operating points a corner),
-the scan 13.3, the overload bench 13.2 and the supply bench 11.7 at tt. signoff starts the benches in
-the order of the rows that use them and those of the project's own rows last, so the restart cases run
-in the settling bench, which a locked row uses and which starts at once (doc/failures.md, section CI
-over its 30-minute aim).
+Run times on this machine (8 cores): the last clean-clone CI run took 28 min 3 s, within the 30 minutes
+that CI aims at. Its signoff run of signoff/anode_mux.toml took 26 min 19 s for its benches and
+1 min 23 s for the planted faults. Its deck benches used 172.7 CPU-minutes, each run counted from its
+first to its last file in its folder (157 in the run before, whose breakdown shows the same count). The
+TIA's benches add 10.2 and the array's 0.7, so the deck benches of the three configurations used 183.6.
+The command benches add 13.8 more (the flow 9.9, the model's five decks 3.7 and the sequencer 0.2), which
+that count leaves out. With the extracted TIAs, the stability and settling runs take 11 to 36% longer
+than with the TIA's schematic (doc/failures.md, section TIA fingers and run time). The settling bench
+takes 46.1 of the CPU-minutes (9 to 19 minutes a corner, ss_cold longest), the 32 mismatch runs 44.6, the
+stability bench 24.7, the scan 15.2, the overload bench 14.5 and the supply bench 11.7 at tt. signoff
+starts the benches in the order of the rows that use them and those of the project's own rows last, so
+the restart cases run in the settling bench, which a locked row uses and which starts at once
+(doc/failures.md, section CI over its 30-minute aim).
 
 `make typical` runs every bench of signoff/anode_mux.toml at tt side by side, one ngspice thread each on
 as many cores as the machine has (JOBS=N sets it), and ends with one table of every row. On the CI run's clean clone with an empty HOME it ran all 16

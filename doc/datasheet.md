@@ -100,11 +100,12 @@ OpenSTA on its extracted parasitics reads a worst slack of 0.139 ns at the slow 
 ## Electrical characteristics
 
 Unless stated otherwise, the figures come from the clean-clone CI run of 2026-12-26, which runs every
-bench of signoff/anode_mux.toml at the four locked corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
--20 C, wcs passives), ss_hot (ss, 3.0 V, 85 C, wcs) and ff_hot (ff, 3.6 V, 85 C, bcs). "Extracted" means
-the whole circuit with the array and both TIAs extracted from their layouts (devices and wiring
-capacitance) and the bias generator and level shifters on their schematics. The crossings are the corners outside the lock that
-`make crossings` runs (doc/design_review.rst, section Crossings).
+bench of signoff/anode_mux.toml and signoff/amux_tia.toml at the four locked corners: tt (3.3 V, 27 C),
+ss_cold (ss, 3.0 V, -20 C, wcs passives), ss_hot (ss, 3.0 V, 85 C, wcs) and ff_hot (ff, 3.6 V, 85 C,
+bcs). "Extracted" means the whole circuit with the array and both TIAs extracted from their layouts
+(devices and wiring capacitance) and the bias generator and level shifters on their schematics. The
+crossings are the corners outside the lock that `make crossings` runs (doc/design_review.rst, section
+Crossings).
 
 | Parameter | Conditions | tt | Worst over the locked corners | Limit | Source |
 |---|---|---|---|---|---|
@@ -213,9 +214,9 @@ then holds the model's gain against the whole circuit on transistors, which the 
 | G | V/V | 5.043 |
 | Vos | mV | 0.000 (no mismatch at tt) |
 | a3 | V/V^3 | -0.454 |
-| tau | ns | 13.6 |
-| e_w (white floor) | nV/sqrt(Hz) | 26.9 |
-| f_c (1/f corner) | Hz | 30,500 |
+| tau | ns | 13.9 |
+| e_w (white floor) | nV/sqrt(Hz) | 26.8 |
+| f_c (1/f corner) | Hz | 30,600 |
 | model gain against the whole circuit, worst channel | % | 0.0003 (limit 0.3%) |
 
 The parameters above come from the model bench of the CI run (`signoff sim signoff/anode_mux.toml model
@@ -277,6 +278,8 @@ headroom against matching and flicker noise.
 
 ## Verification status
 
-signoff/anode_mux.toml and signoff/amux_array.toml both end in SIGNOFF PASS in the CI run of
-2026-12-26. The stretch noise row is missed, which does not fail a run, and stands with its best figures
-in signoff/pending, beside the bias generator, which is not drawn yet.
+signoff/anode_mux.toml, signoff/amux_array.toml and signoff/amux_tia.toml all end in SIGNOFF PASS in
+the CI run of 2026-12-26. The stretch noise row is missed, which does not fail a run, and stands with its best figures
+in signoff/pending, beside the bias generator, which is not drawn yet, and a tool row: Magic extracts
+no well junction, so the extracted TIAs lack the one of the input pair's well on the tail, and the own
+row tia_stability_well adds it at tt (79.74 degrees with and without it).

@@ -382,13 +382,17 @@ terminal is the top plate.
 ## TIA fingers and run time
 
 The first clean draw had 80 transistors in each TIA once extracted, one for each finger and dummy,
-against 11 in the schematic. With both TIAs extracted, stability ran about 25% longer and settling about 20%
-longer at every corner (signoff sim at the four locked corners, against the same benches with the TIA's
-schematic). Scaled from the 157 CPU-minutes of the last CI run, that would have taken a CI run's
-benches to about 190, over their 189. Since run time follows the
-device count, the rows were redrawn with wider fingers where LU.a allows it: 18.75 um for the output
-NMOS, 15 um for the input pair and 27.5 um for the PMOS sources, which now have a tie on each side. The
-output rows lost their dummies, which matched nothing. The extracted TIA now has 56 transistors.
+against 11 in the schematic. With both TIAs extracted, the stability and settling runs took about 20 to
+25% longer at tt, ss_hot and ff_hot (signoff sim at the four locked corners, against the same benches
+with the TIA's schematic). Scaled from the 157 CPU-minutes of the last CI run, that would have taken a
+CI run's benches to about 190, over their 189. The rows were redrawn with wider fingers where LU.a
+allows it (18.75 um for the output NMOS, 15 um for the input pair and 27.5 um for the PMOS sources,
+which now have a tie on each side), and the output rows lost their dummies, which matched nothing. The
+extracted TIA now has 56 transistors, but the run times did not move: settling at tt took 8.4 minutes
+with 80 transistors and 8.3 with 56, against 6.7 with the schematic, and stability and settling now
+take 11 to 36% longer at the four corners than with the schematic. The cause was not found. The CI run
+with the extracted TIAs used 183.6 CPU-minutes in its deck benches, counted as before, so it stays
+under 189, but by less than before.
 
 ## Rf in segments and the DC search
 
