@@ -1,11 +1,10 @@
 """Transistor layout of amux_array, drawn with the SG13G2 kit's PCells."""
 
 import os
-import sys
 from collections import defaultdict
 
 from drawing import (BAR, BAR_CLEAR, BAR_PITCH, DEVICE_GAP, ISLAND_GAP, PAD, SPICE, STUB_PITCH, TAP, TAP_GAP,
-                     TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Kit, Row, Sheet, active_width, db, read_sizes)
+                     TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Row, Sheet, active_width, open_kit, read_sizes)
 
 # row floorplan (um)
 PITCH = 60.0
@@ -369,17 +368,13 @@ def array(kit, plan, sizes):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: amux_array.py OUTPUT.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    kit = Kit(layout)
+    kit, path = open_kit("amux_array.py")
     sizes = sizes_all()
     plan = Plan(sizes)
     top, length = array(kit, plan, sizes)
-    kit.write(sys.argv[1])
+    kit.write(path)
     print(f"amux_array: {length:.2f} x {plan.top:.2f} um, 8 channels and the idle set at {PITCH:g} um, "
-          f"{len(kit.cache)} PCell variants -> {sys.argv[1]}")
+          f"{len(kit.cache)} PCell variants -> {path}")
 
 
 if __name__ == "__main__":

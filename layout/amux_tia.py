@@ -1,10 +1,9 @@
 """Transistor layout of amux_tia, drawn with the SG13G2 kit's PCells."""
 
 import os
-import sys
 
-from drawing import (BAR_PITCH, DEVICE_GAP, PAD, SPICE, TAP, TAP_GAP, TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Kit,
-                     Row, Sheet, db, read_sizes)
+from drawing import (BAR_PITCH, DEVICE_GAP, PAD, SPICE, TAP, TAP_GAP, TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Row,
+                     Sheet, db, open_kit, read_sizes)
 
 # kit rule values (um)
 TOP_VIA = 0.42           # TV1.a
@@ -215,15 +214,11 @@ def tia(kit, sizes):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: amux_tia.py OUTPUT.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    kit = Kit(layout)
+    kit, path = open_kit("amux_tia.py")
     sizes = read_sizes(os.path.join(SPICE, "amux_tia.sp"))["amux_tia"]
     sheet, width, height = tia(kit, sizes)
-    kit.write(sys.argv[1])
-    print(f"amux_tia: {width:.2f} x {height:.2f} um, {len(kit.cache)} PCell variants -> {sys.argv[1]}")
+    kit.write(path)
+    print(f"amux_tia: {width:.2f} x {height:.2f} um, {len(kit.cache)} PCell variants -> {path}")
 
 
 if __name__ == "__main__":

@@ -133,6 +133,15 @@ class Kit:
         self.layout.write(path)
 
 
+def open_kit(script):
+    """The kit on a new layout, and the output path from the command line."""
+    if len(sys.argv) != 2:
+        sys.exit(f"usage: {script} OUTPUT.gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return Kit(layout), sys.argv[1]
+
+
 class Sheet:
     """One cell that we draw into."""
 

@@ -133,10 +133,10 @@ the restart cases run in the settling bench, which a locked row uses and which s
 (doc/failures.md, section CI over its 30-minute aim).
 
 `make typical` runs every bench of signoff/anode_mux.toml at tt side by side, one ngspice thread each on
-as many cores as the machine has (JOBS=N sets it), and ends with one table of every row. On the CI run's clean clone with an empty HOME it ran all 16
-benches at tt in 12 min 51 s (63 CPU-minutes, with `make datasheet-plots` sharing the machine), met every
-binding row and ended with status 0. The stretch noise row missed there, which does not stop it. The
-longest bench at tt is the supply bench (about 12 minutes).
+as many cores as the machine has (JOBS=N sets it), and ends with one table of every row. On the CI run's
+clean clone with an empty HOME, right after that run, it ran all 15 benches at tt in 11 min 34 s (79
+CPU-minutes, the machine otherwise idle), met every binding row and ended with status 0. The stretch
+noise row missed there, which does not stop it. The longest bench at tt is the supply bench.
 
 ## Blocks
 
