@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,15 +11,14 @@ except ImportError:
     os.execv(os.environ["PYTHON_EXE"], [os.environ["PYTHON_EXE"]] + sys.argv)
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.bench import BenchError, environment, simulate, write_deck  # noqa: E402
+
 GDS = ROOT / "build" / "gds" / "amux_tia.gds"
 NWELL = (31, 0)
 LABEL_METAL1 = (8, 25)
 FIGURE = re.compile(r"^phase_margin_deg\s*=\s*(\S+)", re.MULTILINE)
-ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*timestep too small)", re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def tail_well(path):
@@ -54,24 +52,17 @@ def with_junction(netlist, width, length):
 
 
 def main():
-    work = Path(os.environ["SIGNOFF_DIR"])
+    env = environment()
+    work = Path(env["SIGNOFF_DIR"])
     width, length = tail_well(GDS)
     netlist = work / "cells_with_well.spice"
-    netlist.write_text(with_junction(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), width, length))
+    netlist.write_text(with_junction(Path(env["SIGNOFF_NETLIST"]).read_text(), width, length))
 
-    bench = (ROOT / "benches" / "tia_loop.sp").read_text().splitlines(keepends=True)
-    deck = work / "tia_loop_well.sp"
-    deck.write_text("".join([bench[0], f".include {os.environ['SIGNOFF_HEADER']}\n", f".include {netlist}\n"]
-                            + bench[1:]))
-    log = work / "tia_loop_well.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if status.returncode != 0 or ERROR_LINE.search(text):
-        raise BenchError(f"ngspice failed on {deck} (see {log})")
-    figures = FIGURE.findall(text)
+    deck = write_deck("tia_loop", work, env["SIGNOFF_HEADER"], netlist)
+    simulate([deck])
+    figures = FIGURE.findall(deck.with_suffix(".log").read_text(errors="replace"))
     if len(figures) != 1:
-        raise BenchError(f"{log}: no phase margin printed")
+        raise BenchError(f"{deck.with_suffix('.log')}: no phase margin printed")
     print(f"well_width_um = {width:.3f}")
     print(f"well_length_um = {length:.3f}")
     print(f"phase_margin_deg = {float(figures[0]):.4f}")

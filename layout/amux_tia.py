@@ -216,7 +216,7 @@ def tia(kit, sizes):
 def main():
     kit, path = open_kit("amux_tia.py")
     sizes = read_sizes(os.path.join(SPICE, "amux_tia.sp"))["amux_tia"]
-    sheet, width, height = tia(kit, sizes)
+    _, width, height = tia(kit, sizes)
     kit.write(path)
     print(f"amux_tia: {width:.2f} x {height:.2f} um, {len(kit.cache)} PCell variants -> {path}")
 

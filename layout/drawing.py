@@ -63,7 +63,8 @@ def read_sizes(path):
             values = dict(word.split("=") for word in words if "=" in word)
             if "w" in values and "l" in values:
                 count = int(values.get("ng", "1"))
-                model = next(word for word in words[1:] if "=" not in word and word.startswith(("sg13", "cap", "rppd")))
+                model = next(word for word in words[1:]
+                             if "=" not in word and word.startswith(("sg13", "cap", "rppd")))
                 circuit[words[0]] = (number(values["w"]) / count, number(values["l"]), count, model)
     return sizes
 
