@@ -665,5 +665,6 @@ With both TIAs extracted, the clean-clone CI run took 28 min 3 s. The deck bench
 signoff/anode_mux.toml used 172.7 CPU-minutes and those of the TIA's and the array's configurations 10.9,
 183.6 in all, counted as before. The command benches (flow, model and sequencer) add 13.8, which the
 earlier counts left out. The extracted TIAs lengthen the stability and settling runs by 11 to 36%, which
-fewer and wider fingers did not change (design failure "TIA fingers and run time"). A second clean-clone run on the
-final tree took 28 min 4 s with the same figures, and its deck benches used 184.2 CPU-minutes.
+fewer and wider fingers did not change (design failure "TIA fingers and run time"). Two more clean-clone runs after
+small changes to the layout scripts and to benches/tia_loop_well.py printed the same figures. The last,
+on the final code, took 27 min 20 s, and its deck benches used 180.6 CPU-minutes.

@@ -130,9 +130,9 @@ takes 46.1 of the CPU-minutes (9 to 19 minutes a corner, ss_cold longest), the 3
 stability bench 24.7, the scan 15.2, the overload bench 14.5 and the supply bench 11.7 at tt. signoff
 starts the benches in the order of the rows that use them and those of the project's own rows last, so
 the restart cases run in the settling bench, which a locked row uses and which starts at once
-(doc/failures.md, section CI over its 30-minute aim). A second clean-clone run on the final tree, after
-the layout scripts' set-up moved into layout/drawing.py with the same GDS, took 28 min 4 s, printed the
-same figures, and its deck benches used 184.2 CPU-minutes.
+(doc/failures.md, section CI over its 30-minute aim). Two more clean-clone runs followed small changes to
+the layout scripts (same GDS) and to benches/tia_loop_well.py. Both printed the same figures. The last,
+on the final code, took 27 min 20 s, and its deck benches used 180.6 CPU-minutes.
 
 `make typical` runs every bench of signoff/anode_mux.toml at tt side by side, one ngspice thread each on
 as many cores as the machine has (JOBS=N sets it), and ends with one table of every row. On the CI run's
