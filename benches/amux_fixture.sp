@@ -38,5 +38,5 @@ ibias VDD IBIAS 10u
 cloadp OUTP VSS 10p
 cloadn OUTN VSS 10p
 xdut INP0 INN0 INP1 INN1 INP2 INN2 INP3 INN3 INP4 INN4 INP5 INN5 INP6 INN6 INP7 INN7
-+ EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 OUTP OUTN VM IBIAS VDD VDDD VSS anode_mux
++ EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 VSS OUTP OUTN VM IBIAS VDD VDDD VSS anode_mux
 .ends amux_fixture

@@ -3,7 +3,7 @@ amux_bias alone: reference voltages and the tail currents they set
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vht vm vdd 0 amux_bias
+xbias ibias vl vh vht vm 0 vdd 0 amux_bias
 
 * one tail of each side, drains held where a live channel puts them
 xtailn dn vl 0 0 sg13_hv_nmos w=60u l=8u ng=6

@@ -3,7 +3,7 @@ amux_channel alone: transconductance into a bus held at VM
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vht vmbias vdd 0 amux_bias
+xbias ibias vl vh vht vmbias 0 vdd 0 amux_bias
 
 * A stiff VM, because the bus's common-mode current would move the divider's own VM with the input.
 vmid vm 0 {vdd/2}

@@ -3,7 +3,7 @@ amux_idle alone: IDLE edges after the last enable falls and after one rises, and
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vht vm vdd 0 amux_bias
+xbias ibias vl vh vht vm 0 vdd 0 amux_bias
 
 * EN3 high for 1 us, low for 2 us, then high again. 3.3 V edges of 1 ns, as from a level shifter.
 ven3 en3 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 3u 0 3.001u {vdd})

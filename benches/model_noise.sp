@@ -2,7 +2,7 @@ anode-mux model: input-referred noise of channel 3 into a bus held at VM
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vht vmbias vdd 0 amux_bias
+xbias ibias vl vh vht vmbias 0 vdd 0 amux_bias
 vmid vm 0 {vdd/2}
 
 * channel 3 through 1 kOhm, the others at VM

@@ -2,7 +2,7 @@ anode-mux model: both TIAs with the array's bus on their inputs, a full-scale cu
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vht vm vdd 0 amux_bias
+xbias ibias vl vh vht vm 0 vdd 0 amux_bias
 
 * channel 3 on at zero input, the others off
 ven3 en3 0 {vdd}
@@ -13,8 +13,8 @@ xarray vm vm vm vm vm vm vm vm vm vm vm vm vm vm vm vm
 istepp 0 iop pwl(0 -12.5u 200n -12.5u 201n 12.5u)
 istepn 0 ion pwl(0 12.5u 200n 12.5u 201n -12.5u)
 
-xtiap iop outp outp vm vht vdd 0 amux_tia
-xtian ion outn outn vm vht vdd 0 amux_tia
+xtiap iop outp outp vm vht 0 vdd 0 amux_tia
+xtian ion outn outn vm vht 0 vdd 0 amux_tia
 xloadp outp 0 cap_cmim w=81.6u l=81.6u                  ; 10 pF, the ADC
 xloadn outn 0 cap_cmim w=81.6u l=81.6u                  ; 10 pF, the ADC
 

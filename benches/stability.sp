@@ -3,7 +3,7 @@ anode-mux loop gain of both bus TIAs in each state of use and both modes, Tian p
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vht vm vdd 0 amux_bias
+xbias ibias vl vh vht vm 0 vdd 0 amux_bias
 
 * channel 3 selected, every input at VM through 1 kOhm
 * The enables are driven at 3.3 V levels here. The level shifters are outside the loops, and their
@@ -41,11 +41,11 @@ xarray inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp
 * ADC load while it tracks, 10 pF, for sweeps with --at cload=...; the control section also runs
 * 1 pF, the load while the ADC converts, and 20 pF, the heaviest load the outputs are specified for
 .param cload=10p
-xtiap iop fbp outp vm vht vdd 0 amux_tia
+xtiap iop fbp outp vm vht 0 vdd 0 amux_tia
 vprobep fbp outp dc 0 ac 0
 iprobep 0 fbp dc 0 ac 0
 cloadp outp 0 {cload}
-xtian ion fbn outn vm vht vdd 0 amux_tia
+xtian ion fbn outn vm vht 0 vdd 0 amux_tia
 vproben fbn outn dc 0 ac 0
 iproben 0 fbn dc 0 ac 0
 cloadn outn 0 {cload}

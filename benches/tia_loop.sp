@@ -20,7 +20,7 @@ vm vm 0 {vdd/2}
 * light bus, 0.16 pF
 xreflight1 vhtlight1 vhtlight1 vdd vdd sg13_hv_pmos w=10u l=2u
 ihtlight1 vhtlight1 0 10u
-xlight1 inlight1 fblight1 outlight1 vm vhtlight1 vdd 0 amux_tia
+xlight1 inlight1 fblight1 outlight1 vm vhtlight1 0 vdd 0 amux_tia
 vprobelight1 fblight1 outlight1 dc 0 ac 0
 iprobelight1 0 fblight1 dc 0 ac 0
 ibiaslight1 0 inlight1 dc 0
@@ -29,7 +29,7 @@ xloadlight1 outlight1 0 cap_cmim w=25.8u l=25.8u   ; 1 pF
 
 xreflight2 vhtlight2 vhtlight2 vdd vdd sg13_hv_pmos w=10u l=2u
 ihtlight2 vhtlight2 0 10u
-xlight2 inlight2 fblight2 outlight2 vm vhtlight2 vdd 0 amux_tia
+xlight2 inlight2 fblight2 outlight2 vm vhtlight2 0 vdd 0 amux_tia
 vprobelight2 fblight2 outlight2 dc 0 ac 0
 iprobelight2 0 fblight2 dc 0 ac 0
 ibiaslight2 0 inlight2 dc 0
@@ -38,7 +38,7 @@ xloadlight2 outlight2 0 cap_cmim w=36.5u l=36.5u   ; 2 pF
 
 xreflight5 vhtlight5 vhtlight5 vdd vdd sg13_hv_pmos w=10u l=2u
 ihtlight5 vhtlight5 0 10u
-xlight5 inlight5 fblight5 outlight5 vm vhtlight5 vdd 0 amux_tia
+xlight5 inlight5 fblight5 outlight5 vm vhtlight5 0 vdd 0 amux_tia
 vprobelight5 fblight5 outlight5 dc 0 ac 0
 iprobelight5 0 fblight5 dc 0 ac 0
 ibiaslight5 0 inlight5 dc 0
@@ -47,7 +47,7 @@ xloadlight5 outlight5 0 cap_cmim w=57.7u l=57.7u   ; 5 pF
 
 xreflight10 vhtlight10 vhtlight10 vdd vdd sg13_hv_pmos w=10u l=2u
 ihtlight10 vhtlight10 0 10u
-xlight10 inlight10 fblight10 outlight10 vm vhtlight10 vdd 0 amux_tia
+xlight10 inlight10 fblight10 outlight10 vm vhtlight10 0 vdd 0 amux_tia
 vprobelight10 fblight10 outlight10 dc 0 ac 0
 iprobelight10 0 fblight10 dc 0 ac 0
 ibiaslight10 0 inlight10 dc 0
@@ -56,7 +56,7 @@ xloadlight10 outlight10 0 cap_cmim w=81.6u l=81.6u   ; 10 pF
 
 xreflight20 vhtlight20 vhtlight20 vdd vdd sg13_hv_pmos w=10u l=2u
 ihtlight20 vhtlight20 0 10u
-xlight20 inlight20 fblight20 outlight20 vm vhtlight20 vdd 0 amux_tia
+xlight20 inlight20 fblight20 outlight20 vm vhtlight20 0 vdd 0 amux_tia
 vprobelight20 fblight20 outlight20 dc 0 ac 0
 iprobelight20 0 fblight20 dc 0 ac 0
 ibiaslight20 0 inlight20 dc 0
@@ -66,7 +66,7 @@ xloadlight20 outlight20 0 cap_cmim w=115.5u l=115.5u  ; 20 pF
 * heavy bus, 0.39 pF
 xrefheavy1 vhtheavy1 vhtheavy1 vdd vdd sg13_hv_pmos w=10u l=2u
 ihtheavy1 vhtheavy1 0 10u
-xheavy1 inheavy1 fbheavy1 outheavy1 vm vhtheavy1 vdd 0 amux_tia
+xheavy1 inheavy1 fbheavy1 outheavy1 vm vhtheavy1 0 vdd 0 amux_tia
 vprobeheavy1 fbheavy1 outheavy1 dc 0 ac 0
 iprobeheavy1 0 fbheavy1 dc 0 ac 0
 ibiasheavy1 0 inheavy1 dc 0
@@ -75,7 +75,7 @@ xloadheavy1 outheavy1 0 cap_cmim w=25.8u l=25.8u   ; 1 pF
 
 xrefheavy2 vhtheavy2 vhtheavy2 vdd vdd sg13_hv_pmos w=10u l=2u
 ihtheavy2 vhtheavy2 0 10u
-xheavy2 inheavy2 fbheavy2 outheavy2 vm vhtheavy2 vdd 0 amux_tia
+xheavy2 inheavy2 fbheavy2 outheavy2 vm vhtheavy2 0 vdd 0 amux_tia
 vprobeheavy2 fbheavy2 outheavy2 dc 0 ac 0
 iprobeheavy2 0 fbheavy2 dc 0 ac 0
 ibiasheavy2 0 inheavy2 dc 0
@@ -84,7 +84,7 @@ xloadheavy2 outheavy2 0 cap_cmim w=36.5u l=36.5u   ; 2 pF
 
 xrefheavy5 vhtheavy5 vhtheavy5 vdd vdd sg13_hv_pmos w=10u l=2u
 ihtheavy5 vhtheavy5 0 10u
-xheavy5 inheavy5 fbheavy5 outheavy5 vm vhtheavy5 vdd 0 amux_tia
+xheavy5 inheavy5 fbheavy5 outheavy5 vm vhtheavy5 0 vdd 0 amux_tia
 vprobeheavy5 fbheavy5 outheavy5 dc 0 ac 0
 iprobeheavy5 0 fbheavy5 dc 0 ac 0
 ibiasheavy5 0 inheavy5 dc 0
@@ -93,7 +93,7 @@ xloadheavy5 outheavy5 0 cap_cmim w=57.7u l=57.7u   ; 5 pF
 
 xrefheavy10 vhtheavy10 vhtheavy10 vdd vdd sg13_hv_pmos w=10u l=2u
 ihtheavy10 vhtheavy10 0 10u
-xheavy10 inheavy10 fbheavy10 outheavy10 vm vhtheavy10 vdd 0 amux_tia
+xheavy10 inheavy10 fbheavy10 outheavy10 vm vhtheavy10 0 vdd 0 amux_tia
 vprobeheavy10 fbheavy10 outheavy10 dc 0 ac 0
 iprobeheavy10 0 fbheavy10 dc 0 ac 0
 ibiasheavy10 0 inheavy10 dc 0
@@ -102,7 +102,7 @@ xloadheavy10 outheavy10 0 cap_cmim w=81.6u l=81.6u   ; 10 pF
 
 xrefheavy20 vhtheavy20 vhtheavy20 vdd vdd sg13_hv_pmos w=10u l=2u
 ihtheavy20 vhtheavy20 0 10u
-xheavy20 inheavy20 fbheavy20 outheavy20 vm vhtheavy20 vdd 0 amux_tia
+xheavy20 inheavy20 fbheavy20 outheavy20 vm vhtheavy20 0 vdd 0 amux_tia
 vprobeheavy20 fbheavy20 outheavy20 dc 0 ac 0
 iprobeheavy20 0 fbheavy20 dc 0 ac 0
 ibiasheavy20 0 inheavy20 dc 0

@@ -13,7 +13,7 @@ iht vht 0 10u
 * A Newton start from zero can settle on a false solution with the bus node at an absurd voltage,
 * far outside the range of the device models, so the search starts at mid-rail.
 .nodeset v(in)={vdd/2} v(out)={vdd/2}
-xdut in out out vm vht vdd 0 amux_tia
+xdut in out out vm vht 0 vdd 0 amux_tia
 xbus in 0 cap_cmim w=23.1u l=23.1u                      ; 0.8 pF, the slower bus
 xload out 0 cap_cmim w=81.6u l=81.6u                    ; 10 pF
 

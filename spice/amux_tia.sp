@@ -1,6 +1,6 @@
 * amux_tia: bus transimpedance amplifier, two-stage op-amp with Rf/Cf feedback and cascode compensation
 
-.subckt amux_tia IN FB OUT VM VHT VDD VSS
+.subckt amux_tia IN FB OUT VM VHT PD VDD VSS
 
 * first stage
 xtail tail VHT VDD VDD sg13_hv_pmos w=100u l=2u ng=4     ; 10x the VHT reference, 100 uA
@@ -33,5 +33,9 @@ xcf IN FB cap_cmim w=16.3u l=16.3u                       ; 0.4 pF, Metal5 plate 
 * In overload the first stage swings and xin2's gate carries that charge into VM. This local cap
 * holds the kick to a few mV, well below what the next channel can see.
 xcvm VM VSS cap_cmim w=40.8u l=40.8u                     ; 2.5 pF
+
+* power-down
+* With VHT at VDD nothing drives OUT, so it is pulled to VSS, and IN with the bus follows through Rf.
+xoff OUT PD VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 .ends amux_tia
