@@ -21,7 +21,7 @@ PLATE_SPACE = 1.0
 TIE_OFFSET = 1.0         # from a source row's gate edge to the tie past its bars
 
 N_TRACKS = {"OUT": 0, "k1": 1, "k2": 2, "d1": 3, "x1": 4}
-N_BARS = {"vcas": 0, "d1": 1, "x1": 2}
+N_BARS = {"vcas": 0, "d1": 1, "x1": 2, "PD": 3}
 PAIR_TRACKS = {"d1": 0, "x1": 1}
 PAIR_BARS = {"IN": 0, "VM": 1}
 P1_TRACKS = {"OUT": 0, "tail": 1, "vcas": 2}
@@ -58,10 +58,11 @@ def tap_rail(sheet, kind, x1, x2, row):
 def tia(kit, sizes):
     sheet = Sheet(kit, "amux_tia")
 
-    # NMOS row: output driver, mirror load, cascodes and cascode bias, VSS rail below
+    # NMOS row: power-down clamp, output driver, mirror load, cascodes and cascode bias, VSS rail below
     edge_n = TAP + TAP_GAP + N_DEPTH
     low = Row(sheet, sizes, "n", edge_n, +1, N_DEPTH, "VSS", N_TRACKS, N_BARS)
     low.x = BLOCK_X + 1.0 - DEVICE_GAP
+    clamp = low.add(None, "xoff", ["OUT", "VSS"], ["PD"])
     drive = low.add(None, "xdrv", ["VSS", "OUT"] * 4 + ["VSS"], ["x1"] * 8)
     low.group("xld1", [(["k1", "VSS", "k2", "VSS", "k1"], ["d1"] * 4)], "VSS", DEVICE_GAP)
     low.group("xcas1", [(["d1", "k1", "d1"], ["vcas"] * 2),
@@ -197,6 +198,10 @@ def tia(kit, sizes):
     sheet.stack(vm_start, y_vm, 1, 3)
     sheet.box("m3", vm_start - 0.2, y_vm - 0.2, x_vm + 0.2, y_vm + 0.2)
 
+    # one gate contact alone is under the Metal1 area rule
+    x_pd = sum(clamp.poly_x[0]) / 2
+    low.bar_x["PD"] += [x_pd - 0.6, x_pd + 0.6]
+
     low.draw_wires()
     pair.draw_wires()
     high.draw_wires()
@@ -210,6 +215,7 @@ def tia(kit, sizes):
     sheet.label(1, "IN", in_x, in_y)
     sheet.label(3, "VM", x_vm - 2.0, y_vm)
     sheet.label(1, "FB", x_fb, in_y)
+    sheet.label(1, "PD", x_pd, low.bar_y("PD"))
     return sheet, cvm.right + MIM_PLATE, tie_high + TAP + WELL_ENCLOSURE
 
 
