@@ -32,7 +32,7 @@ rs7n vm inn7 1k
 * channel 3 enabled at 3.3 V
 ven3 en3 0 {vdd}
 xarray inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp7 inn7
-+ 0 0 0 en3 0 0 0 0 iop ion vm vl vh vdd 0 amux_array
++ 0 0 0 en3 0 0 0 0 0 iop ion vm vl vh vdd 0 amux_array
 viop vm iop 0
 vion vm ion 0
 

@@ -7,7 +7,7 @@ xbias ibias vl vh vht vm 0 vdd 0 amux_bias
 
 * EN3 high for 1 us, low for 2 us, then high again. 3.3 V edges of 1 ns, as from a level shifter.
 ven3 en3 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 3u 0 3.001u {vdd})
-xidle 0 0 0 en3 0 0 0 0 vm vl vh vdd 0 amux_idle
+xidle 0 0 0 en3 0 0 0 0 0 vm vl vh vdd 0 amux_idle
 
 .save v(xidle.idle) v(en3) v(vdd) i(vdd)
 .control

@@ -42,7 +42,7 @@ ven7 en7 0 0
 vbusp vm iop 0
 vbusn vm ion 0
 xdut inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp7 inn7
-+ en0 en1 en2 en3 en4 en5 en6 en7 iop ion vm vl vh vdd 0 amux_array
++ en0 en1 en2 en3 en4 en5 en6 en7 0 iop ion vm vl vh vdd 0 amux_array
 
 * gmin, tolerances and solver as in the mismatch bench
 .options reltol=1e-6 vntol=1e-9 gmin=1e-15 klu

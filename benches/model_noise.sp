@@ -19,7 +19,7 @@ vbusn vm ion 0
 hsensep sensep 0 vbusp 1
 hsensen sensen 0 vbusn 1
 xdut vm vm vm vm vm vm inp3 inn3 vm vm vm vm vm vm vm vm
-+ 0 0 0 en3 0 0 0 0 iop ion vm vl vh vdd 0 amux_array
++ 0 0 0 en3 0 0 0 0 0 iop ion vm vl vh vdd 0 amux_array
 
 .control
 set wr_singlescale

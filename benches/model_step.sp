@@ -7,7 +7,7 @@ xbias ibias vl vh vht vm 0 vdd 0 amux_bias
 * channel 3 on at zero input, the others off
 ven3 en3 0 {vdd}
 xarray vm vm vm vm vm vm vm vm vm vm vm vm vm vm vm vm
-+ 0 0 0 en3 0 0 0 0 iop ion vm vl vh vdd 0 amux_array
++ 0 0 0 en3 0 0 0 0 0 iop ion vm vl vh vdd 0 amux_array
 
 * A full-scale differential step is 12.5 uA on each bus line, here with 1 ns edges.
 istepp 0 iop pwl(0 -12.5u 200n -12.5u 201n 12.5u)

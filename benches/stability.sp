@@ -35,7 +35,7 @@ rs6n vm inn6 1k
 rs7p vm inp7 1k
 rs7n vm inn7 1k
 xarray inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp7 inn7
-+ enh0 enh1 enh2 enh3 enh4 enh5 enh6 enh7 iop ion vm vl vh vdd 0 amux_array
++ enh0 enh1 enh2 enh3 enh4 enh5 enh6 enh7 0 iop ion vm vl vh vdd 0 amux_array
 
 * receivers, each loop opened between OUT and FB by a Tian probe
 * ADC load while it tracks, 10 pF, for sweeps with --at cload=...; the control section also runs

@@ -215,7 +215,7 @@ def channel(kit, plan, sizes):
 
 IDLE_N_TRACKS = {"SN1": 0, "SN2": 1, "VDD": 2, "TN1": 3, "TN2": 4, "ANY": 5, "IDLE": 6, "IDLEB": 7}
 IDLE_P_TRACKS = {"SP1": 0, "SP2": 1, "VSS": 2, "TP1": 3, "TP2": 4, "ANY": 5, "IDLE": 6, "IDLEB": 7}
-IDLE_N_BARS = {"VM": 0, "IDLE": 1, "IDLEB": 2, "ANY": 3, **{f"EN{k}": 0 for k in range(8)}}
+IDLE_N_BARS = {"VM": 0, "IDLE": 1, "IDLEB": 2, "ANY": 3, "PD": 0, **{f"EN{k}": 0 for k in range(8)}}
 IDLE_P_BARS = {"VM": 0, "IDLEB": 1, "ANY": 2, "VH": 3}
 IDLE_STUBS = ["IDLE", "IDLEB", "ANY", "VDD", "VSS"]
 IDLE_LANE = 40.0
@@ -235,6 +235,7 @@ def idle(kit, plan, sizes):
     low.add(None, "xi2n", ["IDLE", "VSS"], ["IDLEB"])
     low.add(None, "xi1n", ["VSS", "IDLEB"], ["ANY"])
     pull_downs = [low.add(None, f"xpd{k}", ["ANY", "VSS"], [f"EN{k}"]) for k in range(8)]
+    sleep = low.add(None, "xpd8", ["ANY", "VSS"], ["PD"])
     low.finish()
 
     # PMOS followers and tail switches, the inverter halves and the pull-up
@@ -265,6 +266,11 @@ def idle(kit, plan, sizes):
         sheet.stub(x, plan.m5[f"EN{k}"], low.reach_bar(f"EN{k}", x))
         sheet.square("v4", x, plan.m5[f"EN{k}"], VIA)
 
+    # the power-down gate gets a pad of its own for the port label
+    x = sum(sleep.poly_x[0]) / 2
+    y = low.reach_bar("PD", x)
+    sheet.stub(x, y - 0.6, y + 0.6)
+
     # pull-up gate up to VH
     x = sum(pull_up.poly_x[0]) / 2
     sheet.stub(x, high.reach_bar("VH", x), plan.m5["VH"])
@@ -292,7 +298,7 @@ def idle(kit, plan, sizes):
 
     low.draw_wires()
     high.draw_wires()
-    return sheet
+    return sheet, sum(sleep.poly_x[0]) / 2, low.bar_y("PD")
 
 
 def bus_lines(sheet, plan, x1, x2):
@@ -335,7 +341,7 @@ def row_end(kit, plan, sizes, name, inner):
 
 def array(kit, plan, sizes):
     cell, stubs = channel(kit, plan, sizes)
-    spare = idle(kit, plan, sizes)
+    spare, sleep_x, sleep_y = idle(kit, plan, sizes)
     left = row_end(kit, plan, sizes, "amux_array_left", "right")
     right = row_end(kit, plan, sizes, "amux_array_right", "left")
     top = Sheet(kit, "amux_array")
@@ -362,6 +368,7 @@ def array(kit, plan, sizes):
         top.label(3, net, length / 2, plan.bus[net])
     for net in ("VM", "VL", "VH"):
         top.label(5, net, length / 2, plan.m5[net])
+    top.label(4, "PD", places["idle"] + sleep_x, sleep_y)
     top.label(1, "VSS", places[0] + 0.2, plan.rails_n[0] + 0.3)
     top.label(1, "VDD", places[0] + 0.2, plan.rails_p[0] + 0.3)
     return top, length

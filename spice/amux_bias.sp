@@ -45,12 +45,14 @@ xcm VM VSS cap_cmim w=60u l=60u                         ; 5.4 pF, VM also leaves
 
 * power-down
 * PD comes from the level shifter at 3.3 V, high for power-down. Every line is pulled to the rail that
-* turns its transistors off, and VM falls to VSS through xrm2.
+* turns its transistors off. VM is grounded too, because through xrm2 alone its 13 pF would take
+* about 10 us to fall, and until then the followers in the idle set draw from VDD.
 xinvn PDN PD VSS VSS sg13_hv_nmos w=1u l=0.45u
 xinvp PDN PD VDD VDD sg13_hv_pmos w=2u l=0.45u
 xoffnb NB PD VSS VSS sg13_hv_nmos w=1u l=0.45u
 xoffl VL PD VSS VSS sg13_hv_nmos w=1u l=0.45u
 xoffcn VCN PD VSS VSS sg13_hv_nmos w=1u l=0.45u
+xoffm VM PD VSS VSS sg13_hv_nmos w=1u l=0.45u
 xoffht VHT PDN VDD VDD sg13_hv_pmos w=2u l=0.45u
 xoffha VHA PDN VDD VDD sg13_hv_pmos w=2u l=0.45u
 xoffh VH PDN VDD VDD sg13_hv_pmos w=2u l=0.45u

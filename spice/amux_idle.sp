@@ -1,5 +1,5 @@
 * anode-mux idle tail set
-.subckt amux_idle EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 VM VL VH VDD VSS
+.subckt amux_idle EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 PD VM VL VH VDD VSS
 
 * idle detect, a wired NOR of the enables
 * IDLE must rise as soon as the last enable falls, so that one tail set conducts at every moment
@@ -14,6 +14,7 @@ xpd4 ANY EN4 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; as xpd0
 xpd5 ANY EN5 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; as xpd0
 xpd6 ANY EN6 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; as xpd0
 xpd7 ANY EN7 VSS VSS sg13_hv_nmos w=1u l=0.45u         ; as xpd0
+xpd8 ANY PD VSS VSS sg13_hv_nmos w=1u l=0.45u          ; holds ANY in power-down, where VH turns xpu off
 xi1n IDLEB ANY VSS VSS sg13_hv_nmos w=1u l=0.45u       ; squares up the ratioed edge
 xi1p IDLEB ANY VDD VDD sg13_hv_pmos w=2.5u l=0.45u     ; as xi1n
 xi2n IDLE IDLEB VSS VSS sg13_hv_nmos w=1u l=0.45u      ; drives the NMOS switch gates

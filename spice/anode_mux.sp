@@ -18,7 +18,7 @@ xlev6 EN6 ENH6 VDDD VDD VSS amux_level
 xlev7 EN7 ENH7 VDDD VDD VSS amux_level
 
 xarray INP0 INN0 INP1 INN1 INP2 INN2 INP3 INN3 INP4 INN4 INP5 INN5 INP6 INN6 INP7 INN7
-+ ENH0 ENH1 ENH2 ENH3 ENH4 ENH5 ENH6 ENH7 IOP ION VM VL VH VDD VSS amux_array
++ ENH0 ENH1 ENH2 ENH3 ENH4 ENH5 ENH6 ENH7 PDH IOP ION VM VL VH VDD VSS amux_array
 
 * bus receivers
 xtiap IOP OUTP OUTP VM VHT PDH VDD VSS amux_tia

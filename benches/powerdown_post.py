@@ -1,0 +1,75 @@
+"""Standby current, levels in power-down and wake-up time, from benches/powerdown.sp."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model import measure  # noqa: E402
+
+PD_FALL = 10e-6
+RUN_END = 25e-6
+STANDBY = (6.5e-6, 7.9e-6)
+STANDBY_BIAS = (9.0e-6, 9.95e-6)
+ACTIVE = (24e-6, 25e-6)
+LINES = ("vl", "vh", "vm", "outp", "outn")
+LINE_BAND = 0.01
+STEP_BAND = 0.001
+
+
+def average(t, y, window):
+    start, stop = window
+    return measure.integral(t, y, start, stop) / (stop - start)
+
+
+def last_exit(t, v, start, band):
+    """Time after which v stays within band of its final value, counted from start."""
+    outside = np.nonzero((t >= start) & (np.abs(v - v[-1]) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise measure.MeasureError("still outside the band at the end of the run")
+    return float(t[last + 1] - start)
+
+
+def main():
+    data = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "powerdown.txt"))
+    t = data["time"]
+    if t[-1] < RUN_END * 0.999:
+        raise measure.MeasureError("the run stopped early")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    supply = data["idd"] + data["iddd"]
+
+    # PD must have been seen high before the standby window
+    asleep = (t > STANDBY[0]) & (t < PD_FALL)
+    if np.min(data["pdh"][asleep]) < 0.9 * vdd:
+        raise measure.MeasureError("the level-shifted PD is not high in power-down")
+
+    before = t < PD_FALL
+    high = sum(int(np.max(data[f"en{index}"][before]) > 0.5 * vdd) for index in range(8))
+    at_rest = np.argmin(np.abs(t - STANDBY_BIAS[1]))
+
+    # wake-up: every line within 1% of its final value, the output step within 0.1%
+    lines = [last_exit(t, data[name], PD_FALL, LINE_BAND * abs(data[name][-1])) for name in LINES]
+    differential = data["outp"] - data["outn"]
+    step = differential[-1] - differential[np.argmin(np.abs(t - PD_FALL))]
+    if abs(step) < 0.5:
+        raise measure.MeasureError(f"the output step is only {step:.3f} V")
+    output = last_exit(t, differential, PD_FALL, STEP_BAND * abs(step))
+
+    print(f"standby_ua = {average(t, supply, STANDBY) * 1e6:.5g}")
+    print(f"standby_bias_ua = {average(t, supply, STANDBY_BIAS) * 1e6:.5g}")
+    print(f"ibias_pd_v = {data['ibias'][at_rest]:.4g}")
+    print(f"outp_pd_v = {data['outp'][at_rest]:.4g}")
+    print(f"outn_pd_v = {data['outn'][at_rest]:.4g}")
+    print(f"vm_pd_v = {data['vm'][at_rest]:.4g}")
+    print(f"active_ua = {average(t, supply, ACTIVE) * 1e6:.5g}")
+    print(f"lines_us = {measure.worst(lines) * 1e6:.5g}")
+    print(f"wakeup_us = {measure.worst(lines + [output]) * 1e6:.5g}")
+    print(f"enables_high = {high}")
+
+
+if __name__ == "__main__":
+    main()
