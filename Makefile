@@ -28,7 +28,7 @@ flow:
 	bash flow/run_flow.sh build/flow
 
 # layouts, drawn with the kit's PCells
-gds: build/gds/amux_array.gds build/gds/amux_tia.gds
+gds: build/gds/amux_array.gds build/gds/amux_tia.gds build/gds/amux_bias.gds
 
 build/gds/amux_array.gds: layout/amux_array.py layout/drawing.py spice/amux_channel.sp spice/amux_idle.sp
 	mkdir -p build/gds
@@ -38,10 +38,15 @@ build/gds/amux_tia.gds: layout/amux_tia.py layout/drawing.py spice/amux_tia.sp
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/amux_tia.py $@
 
+build/gds/amux_bias.gds: layout/amux_bias.py layout/drawing.py spice/amux_bias.sp
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/amux_bias.py $@
+
 # the layout pictures in doc/, committed, so this is not part of all
 plots: gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py build/gds/amux_array.gds doc/amux_array_layout.png 1200
 	$(PYTHON_EXE) layout/layout_png.py build/gds/amux_tia.gds doc/amux_tia_layout.png 800
+	$(PYTHON_EXE) layout/layout_png.py build/gds/amux_bias.gds doc/amux_bias_layout.png 800
 
 # the datasheet curves in doc/, committed, from whole-circuit runs at tt and the locked corners,
 # then the gain over supply and input common mode that the datasheet quotes
@@ -68,6 +73,7 @@ interface: all
 rules: gds
 	$(PYTHON_EXE) layout/check_rules.py build/gds/amux_array.gds
 	$(PYTHON_EXE) layout/check_rules.py build/gds/amux_tia.gds
+	$(PYTHON_EXE) layout/check_rules.py build/gds/amux_bias.gds
 
 # the checks that CI runs
 test: all rules pytest signoff pending

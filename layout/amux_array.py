@@ -4,7 +4,7 @@ import os
 from collections import defaultdict
 
 from drawing import (BAR, BAR_CLEAR, BAR_PITCH, DEVICE_GAP, ISLAND_GAP, PAD, SPICE, STUB_PITCH, TAP, TAP_GAP,
-                     TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Row, Sheet, active_width, open_kit, read_sizes)
+                     TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Row, Sheet, active_width, open_kit, read_sizes, spread)
 
 # row floorplan (um)
 PITCH = 60.0
@@ -125,13 +125,6 @@ SMALL_P_TRACKS = {"DP1": 0, "SP1": 1, "DP2": 2, "SP2": 3, "TP1": 4, "TP2": 5, "S
 SMALL_N_BARS = {"INP": 0, "INN": 1, "ENB": 2, "EN": 3, "VDD": 4}
 SMALL_P_BARS = {"INP": 0, "INN": 1, "ENB": 2, "EN": 3, "VSS": 4}
 CHANNEL_STUBS = ["EN", "ENB", "VDD", "VSS", "SN1", "SN2", "SP1", "SP2"]
-
-
-def spread(stubs):
-    """Stubs that cross the bus must keep their pitch, whatever sizes the netlist gives."""
-    xs = sorted(stubs.values())
-    if any(b - a < STUB_PITCH - 1e-6 for a, b in zip(xs, xs[1:])):
-        raise RuntimeError(f"Metal4 stubs closer than {STUB_PITCH} um: {sorted(stubs.items(), key=lambda t: t[1])}")
 
 
 def tail_cell(kit, plan, sizes, name):

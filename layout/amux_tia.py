@@ -2,15 +2,10 @@
 
 import os
 
-from drawing import (BAR_PITCH, DEVICE_GAP, PAD, SPICE, TAP, TAP_GAP, TGO_ENCLOSURE, VIA, WELL_ENCLOSURE, Row,
-                     Sheet, db, open_kit, read_sizes)
+from drawing import (BAR_PITCH, DEVICE_GAP, MIM_PLATE, SPICE, TAP, TAP_GAP, TGO_ENCLOSURE, VIA, WELL_ENCLOSURE,
+                     Row, Sheet, open_kit, read_sizes)
 
 # kit rule values (um)
-TOP_VIA = 0.42           # TV1.a
-TOP_VIA_M5 = 0.10        # TV1.c
-TOP_VIA_TM1 = 0.42       # TV1.d
-TM1_WIDTH = 1.64         # TM1.a
-MIM_PLATE = 0.60         # MIM.c, the PCell's Metal5 around the MIM
 WELL_SPACE = 6.0         # NW.b1, and NBL.c between the nBuLay that the kit derives from both wells
 
 # floorplan (um)
@@ -27,28 +22,6 @@ PAIR_BARS = {"IN": 0, "VM": 1}
 P1_TRACKS = {"OUT": 0, "tail": 1, "vcas": 2}
 P2_TRACKS = {"OUT": 0}
 P_BARS = {"VHT": 0}
-
-
-def capacitor(sheet, x, y, side):
-    """A cap_cmim with its MIM's lower left at (x, y); returns the MIM's box."""
-    pcell = sheet.kit.cell("cmim", w=side, l=side)
-    sheet.place(pcell, x, y)
-    return db.DBox(x, y, x + side, y + side)
-
-
-def top_plate_tap(sheet, mim, x, y):
-    """TopMetal1 from the MIM out to (x, y), down a TopVia1 to a Metal5 island, and on down to Metal4."""
-    half = max(TM1_WIDTH / 2, TOP_VIA / 2 + TOP_VIA_TM1)
-    if x < mim.left or x > mim.right:
-        inner = mim.left + 1.0 if x < mim.left else mim.right - 1.0
-        sheet.box("tm1", inner, y - half, x + (half if x > mim.right else -half), y + half)
-    else:
-        inner = mim.bottom + 1.0 if y < mim.bottom else mim.top - 1.0
-        sheet.box("tm1", x - half, inner, x + half, y + (half if y > mim.top else -half))
-    sheet.square("tv1", x, y, TOP_VIA)
-    sheet.square("m5", x, y, TOP_VIA + 2 * max(TOP_VIA_M5, 0.2))
-    sheet.square("v4", x, y, VIA)
-    sheet.square("m4", x, y, PAD)
 
 
 def tap_rail(sheet, kind, x1, x2, row):
@@ -146,13 +119,13 @@ def tia(kit, sizes):
 
     # Cc, left of the rows: Metal5 plate on OUT, TopMetal1 on k2
     side_cc = sizes["xcc"][0]
-    cc = capacitor(sheet, BLOCK_X - 2.2 - MIM_PLATE - side_cc, low.track_y("k2") - 2.0, side_cc)
+    cc = sheet.capacitor(BLOCK_X - 2.2 - MIM_PLATE - side_cc, low.track_y("k2") - 2.0, side_cc)
     y_plate = low.track_y("OUT") + 2.0
     sheet.box("m4", cc.right - 1.0, y_plate - 0.3, x_out, y_plate + 0.3)
     sheet.square("v4", cc.right - 0.7, y_plate, VIA)
     x_k2 = cc.right + MIM_PLATE + PLATE_SPACE + 0.3
     y_k2 = low.track_y("k2")
-    top_plate_tap(sheet, cc, x_k2, y_k2)
+    sheet.top_plate_tap(cc, x_k2, y_k2)
     sheet.stack(x_k2, y_k2, 2, 4)
     low.track_x["k2"].append(x_k2)
 
@@ -165,10 +138,10 @@ def tia(kit, sizes):
     # input: the pair's IN bar out to Rf on Metal1, and under FB on Metal2 to Cf's top plate
     pair.bar_x["IN"].append(in_x)
     cf_side = sizes["xcf"][0]
-    cf = capacitor(sheet, res_x + 6.0, in_y + 24.0, cf_side)
+    cf = sheet.capacitor(res_x + 6.0, in_y + 24.0, cf_side)
     x_cf = cf.left + cf_side / 2
     y_cf = cf.bottom - MIM_PLATE - PLATE_SPACE - 0.3
-    top_plate_tap(sheet, cf, x_cf, y_cf)
+    sheet.top_plate_tap(cf, x_cf, y_cf)
     sheet.stack(x_cf, y_cf, 2, 4)
     y_in = in_y - 1.4
     sheet.stack(in_x - 0.8, in_y, 1, 2)
@@ -184,13 +157,13 @@ def tia(kit, sizes):
 
     # Cvm, right of Cf: Metal5 plate on VSS, TopMetal1 on VM
     vm_side = sizes["xcvm"][0]
-    cvm = capacitor(sheet, cf.right + MIM_PLATE * 2 + 2.0, MIM_PLATE + 0.4, vm_side)
+    cvm = sheet.capacitor(cf.right + MIM_PLATE * 2 + 2.0, MIM_PLATE + 0.4, vm_side)
     sheet.box("m1", right - 1.0, low.rail - 0.13, cvm.left + 1.2, low.rail + 0.13)
     sheet.box("m1", cvm.left + 0.8, low.rail - 0.13, cvm.left + 1.2, cvm.bottom + 1.2)
     sheet.stack(cvm.left + 1.0, cvm.bottom + 1.0, 1, 5)
     y_vm = pair.bar_y("VM")
     x_vm = cvm.left - MIM_PLATE - PLATE_SPACE - 0.3
-    top_plate_tap(sheet, cvm, x_vm, y_vm)
+    sheet.top_plate_tap(cvm, x_vm, y_vm)
     sheet.stack(x_vm, y_vm, 3, 4)
     vm_start = pair_right + 0.3
     pair.bar_x["VM"] += [vm_start - 0.25, vm_start + 0.25]

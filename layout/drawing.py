@@ -34,6 +34,11 @@ STUB_PITCH = 0.90
 PSD_ENCLOSURE = 0.40     # pSD.i1, as the PCell draws it
 WELL_ENCLOSURE = 0.62    # NW.c1, NW.e1
 TGO_ENCLOSURE = 0.62
+TOP_VIA = 0.42           # TV1.a
+TOP_VIA_M5 = 0.10        # TV1.c
+TOP_VIA_TM1 = 0.42       # TV1.d
+TM1_WIDTH = 1.64         # TM1.a
+MIM_PLATE = 0.60         # MIM.c, the PCell's Metal5 around the MIM
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
@@ -79,6 +84,13 @@ def active_width(length, fingers):
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def spread(stubs):
+    """Stubs that cross the bus must keep their pitch, whatever sizes the netlist gives."""
+    xs = sorted(stubs.values())
+    if any(b - a < STUB_PITCH - 1e-6 for a, b in zip(xs, xs[1:])):
+        raise RuntimeError(f"Metal4 stubs closer than {STUB_PITCH} um: {sorted(stubs.items(), key=lambda t: t[1])}")
 
 
 class Kit:
@@ -181,6 +193,25 @@ class Sheet:
 
     def tap_rail(self, kind, x, y, length):
         self.place(self.kit.cell("ptap1" if kind == "n" else "ntap1", w=length, l=TAP), x, y)
+
+    def capacitor(self, x, y, side):
+        """A cap_cmim with its MIM's lower left at (x, y); returns the MIM's box."""
+        self.place(self.kit.cell("cmim", w=side, l=side), x, y)
+        return db.DBox(x, y, x + side, y + side)
+
+    def top_plate_tap(self, mim, x, y):
+        """TopMetal1 from the MIM out to (x, y), down a TopVia1 to a Metal5 island, and on down to Metal4."""
+        half = max(TM1_WIDTH / 2, TOP_VIA / 2 + TOP_VIA_TM1)
+        if x < mim.left or x > mim.right:
+            inner = mim.left + 1.0 if x < mim.left else mim.right - 1.0
+            self.box("tm1", inner, y - half, x + (half if x > mim.right else -half), y + half)
+        else:
+            inner = mim.bottom + 1.0 if y < mim.bottom else mim.top - 1.0
+            self.box("tm1", x - half, inner, x + half, y + (half if y > mim.top else -half))
+        self.square("tv1", x, y, TOP_VIA)
+        self.square("m5", x, y, TOP_VIA + 2 * max(TOP_VIA_M5, 0.2))
+        self.square("v4", x, y, VIA)
+        self.square("m4", x, y, PAD)
 
 
 class Mos:

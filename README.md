@@ -115,8 +115,8 @@ A few targets stay outside CI because they are long or write committed files:
 | `signoff sim signoff/anode_mux.toml overload_stop` | a channel overloaded for 2.2 us, then an 80 ns stop, a 240 ns stop or the plain 40 ns break before a full-scale channel (benches/overload_stop.sp, no row) |
 | `make interface` | the charge that the inputs draw at enable edges (benches/input_charge.sp) at every locked corner, and the settling bench with 250 and 280 kOhm in every input leg at tt, ss_cold and ss_hot, into build/interface |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow |
-| `make plots` | doc/amux_array_layout.png and doc/amux_tia_layout.png from the GDS |
-| `make gds`, `make rules` | the array's and the TIA's GDS, and LU.b and the wide-metal spacing measured on both by layout/check_rules.py |
+| `make plots` | doc/amux_array_layout.png, doc/amux_tia_layout.png and doc/amux_bias_layout.png from the GDS |
+| `make gds`, `make rules` | the array's, the TIA's and the bias generator's GDS, and LU.b and the wide-metal spacing measured on each by layout/check_rules.py |
 
 Run times on this machine (8 cores): the last clean-clone CI run took 28 min 3 s, within the 30 minutes
 that CI aims at. Its signoff run of signoff/anode_mux.toml took 26 min 19 s for its benches and
@@ -144,7 +144,7 @@ noise row missed there, which does not stop it. The longest bench at tt is the s
 
 | Block | File | Contents |
 |---|---|---|
-| amux_bias | spice/amux_bias.sp | wide-swing cascoded mirrors from IBIAS for VL and VH, each PMOS unit on a diode of its own, VHT for the TIAs, VM from an rppd divider |
+| amux_bias | spice/amux_bias.sp, layout/amux_bias.py | wide-swing cascoded mirrors from IBIAS for VL and VH, each PMOS unit on a diode of its own, VHT for the TIAs, VM from an rppd divider, drawn at 119 x 128 um |
 | amux_channel | spice/amux_channel.sp | complementary input pairs (PMOS in the VDD well), four tails, two transfer gates, tail and drain enable switches, parking switches, ENB inverter |
 | amux_idle | spice/amux_idle.sp | a spare tail set, off the bus, that conducts whenever no enable is high |
 | amux_array | spice/amux_array.sp, layout/amux_array.py | eight channels and the idle set on IOP/ION, drawn at a 60 um pitch (562 x 155 um) |
@@ -203,6 +203,14 @@ extraction has no capacitance from OUT to IN, and from FB, which the top level j
 1.7 fF of wiring beside it.
 
 ![amux_tia layout](doc/amux_tia_layout.png)
+
+layout/amux_bias.py draws the bias generator and writes build/gds/amux_bias.gds. The NMOS row holds the
+reference mirror in unit fingers (A B C D E D C B A), the pass switch, the power-down pulls and the VL
+branch, and the PMOS row above it holds the VHT and VHA diodes with their copies, the VH branch and the
+PMOS pulls. The VM divider lies below, two rppd halves in six straight strips each, side by side
+A B A B, between the VM and VL caps. The other three caps sit above the PMOS row.
+
+![amux_bias layout](doc/amux_bias_layout.png)
 
 The pictures were drawn by `make plots` from the GDS that `make gds` writes.
 

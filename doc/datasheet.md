@@ -250,8 +250,19 @@ the pair's gates to Rf and Cf and nowhere near OUT, so the extraction has no cap
 
 ![amux_tia layout](amux_tia_layout.png)
 
-DRC is clean and LVS matches for both. The bias generator and the level shifters are not drawn yet and
-are simulated from their schematics.
+The bias generator is drawn by layout/amux_bias.py, 119 x 128 um. The NMOS reference diode and its
+copies share one row in 1.25 um unit fingers, interleaved A B C D E D C B A between dummies, and the
+PMOS diodes and their copies on VHA lie the same way above them in 2.5 um fingers. The wide-swing
+replicas are multi-finger devices between dummies. The VM divider is twelve straight 50 um rppd strips,
+the two halves alternating, with a dummy strip at each end. The extraction keeps the twelve segments,
+whose contact heads put 0.46% more resistance into each half than the schematic's single strip, and
+both halves alike, so VM does not move. The caps of VHT, VHA and VH sit above the PMOS row and those of
+VM and VL below the NMOS row.
+
+![amux_bias layout](amux_bias_layout.png)
+
+DRC is clean and LVS matches for all three. The benches still simulate the bias generator from its
+schematic, and the level shifters are not drawn yet.
 
 ## Changes from the 0.35 um original
 
