@@ -4,12 +4,12 @@ anode-mux power-down: supplies ramped with PD high, standby with and without the
 
 * VDD ramps over the first 2 us and VDDD over the next 2 us, with PD following VDDD
 * The bench current comes from a supply of the system's own (vsystem), so VDD's current in power-down
-* holds the mux alone. It is off for the standby window and on from 8 us.
+* holds the mux alone. It is off for the standby window and on from 7 us.
 vdd vdd 0 pwl(0 0 2u {vdd})
 vddd vddd 0 pwl(0 0 2u 0 4u {vddd})
 vsystem system 0 {vdd}
-ibias system ibias pwl(0 0 8u 0 8.1u 10u)
-vpd pd 0 pwl(0 0 2u 0 4u {vddd} 10u {vddd} 10.001u 0)
+ibias system ibias pwl(0 0 7u 0 7.1u 10u)
+vpd pd 0 pwl(0 0 2u 0 4u {vddd} 8u {vddd} 8.001u 0)
 
 * channel 0 at positive full scale, the others at zero, each through 1 kOhm
 b0p s0p 0 v=v(vm)+0.1
@@ -33,7 +33,7 @@ rs7p svm inp7 1k
 rs7n svm inn7 1k
 
 * enables from kit buffers on VDDD, channel 0 enabled as PD falls
-ven0 a0 0 pwl(0 0 10u 0 10.001u {vddd})
+ven0 a0 0 pwl(0 0 8u 0 8.001u {vddd})
 xbuffer0 en0 a0 vddd 0 sg13g2_buf_2
 xbuffer1 en1 0 vddd 0 sg13g2_buf_2
 xbuffer2 en2 0 vddd 0 sg13g2_buf_2
@@ -51,7 +51,7 @@ xdut inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp7 
 .save v(outp) v(outn) v(vm) v(ibias) v(xdut.vl) v(xdut.vh) v(xdut.vht) v(xdut.pdh) i(vdd) i(vddd)
 + v(xdut.enh0) v(xdut.enh1) v(xdut.enh2) v(xdut.enh3) v(xdut.enh4) v(xdut.enh5) v(xdut.enh6) v(xdut.enh7)
 .control
-tran 5n 25u 0 5n uic
+tran 20n 22u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 let vl = v(xdut.vl)

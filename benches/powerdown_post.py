@@ -8,14 +8,15 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import measure  # noqa: E402
 
-PD_FALL = 10e-6
-RUN_END = 25e-6
-STANDBY = (6.5e-6, 7.9e-6)
-STANDBY_BIAS = (9.0e-6, 9.95e-6)
-ACTIVE = (24e-6, 25e-6)
+PD_FALL = 8e-6
+RUN_END = 22e-6
+STANDBY = (5.5e-6, 6.9e-6)
+STANDBY_BIAS = (7.4e-6, 7.95e-6)
+ACTIVE = (21e-6, 22e-6)
 LINES = ("vl", "vh", "vm", "outp", "outn")
 LINE_BAND = 0.01
 STEP_BAND = 0.001
+TAIL_STEP = 1e-6
 
 
 def average(t, y, window):
@@ -23,9 +24,25 @@ def average(t, y, window):
     return measure.integral(t, y, start, stop) / (stop - start)
 
 
-def last_exit(t, v, start, band):
-    """Time after which v stays within band of its final value, counted from start."""
-    outside = np.nonzero((t >= start) & (np.abs(v - v[-1]) > band))[0]
+def final_value(t, v):
+    """The value that v approaches, from its last three microseconds.
+
+    VH and with it the outputs' common mode still creep at the end of the run, with a time constant of
+    about 1.7 us at ss_hot, so the last sample would read the wake-up short. An exponential tail through
+    samples 1 us apart gives the limit v3 - d2^2 / (d2 - d1).
+    """
+    v1, v2, v3 = np.interp([t[-1] - 2 * TAIL_STEP, t[-1] - TAIL_STEP, t[-1]], t, v)
+    d1, d2 = v2 - v1, v3 - v2
+    if d1 == d2 or d2 / d1 <= 0 or abs(d2 / d1) >= 0.9:
+        return float(v3)
+    return float(v3 - d2 ** 2 / (d2 - d1))
+
+
+def last_exit(t, v, start, band_fraction):
+    """Time after which v stays within band_fraction of its final value, counted from start."""
+    final = final_value(t, v)
+    band = band_fraction * abs(final)
+    outside = np.nonzero((t >= start) & (np.abs(v - final) > band))[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
@@ -52,12 +69,12 @@ def main():
     at_rest = np.argmin(np.abs(t - STANDBY_BIAS[1]))
 
     # wake-up: every line within 1% of its final value, the output step within 0.1%
-    lines = [last_exit(t, data[name], PD_FALL, LINE_BAND * abs(data[name][-1])) for name in LINES]
+    lines = [last_exit(t, data[name], PD_FALL, LINE_BAND) for name in LINES]
     differential = data["outp"] - data["outn"]
-    step = differential[-1] - differential[np.argmin(np.abs(t - PD_FALL))]
+    step = final_value(t, differential) - differential[np.argmin(np.abs(t - PD_FALL))]
     if abs(step) < 0.5:
         raise measure.MeasureError(f"the output step is only {step:.3f} V")
-    output = last_exit(t, differential, PD_FALL, STEP_BAND * abs(step))
+    output = last_exit(t, differential, PD_FALL, STEP_BAND * abs(step / final_value(t, differential)))
 
     print(f"standby_ua = {average(t, supply, STANDBY) * 1e6:.5g}")
     print(f"standby_bias_ua = {average(t, supply, STANDBY_BIAS) * 1e6:.5g}")

@@ -24,7 +24,8 @@ WIRE = 0.3
 LANE_PITCH = 1.2
 CAP_STUB, CAP_TAB = 1 / 3, 2 / 3
 
-N_TRACKS = {"IBIAS": 0, "NB": 1, "VHT": 2, "VHA": 3, "VH": 4, "VCP": 5, "PDN": 6, "VCN": 7, "VL": 8, "XN": 9}
+N_TRACKS = {"IBIAS": 0, "NB": 1, "VHT": 2, "VHA": 3, "VH": 4, "VCP": 5, "PDN": 6, "VCN": 7, "VL": 8, "XN": 9,
+            "VM": 10}
 N_BARS = {"IBIAS": 0, "NB": 1, "PD": 2, "PDN": 3, "VL": 4, "VCN": 5}
 P_TRACKS = {"XP": 0, "VHT": 1, "VHA": 2, "VL": 3, "VCN": 4, "VH": 5, "VCP": 6, "PDN": 7, "VMT": 8}
 P_BARS = {"VHT": 0, "VHA": 1, "PD": 2, "PDN": 3, "VCP": 4, "VH": 5}
@@ -118,6 +119,7 @@ def bias(kit, sizes):
     inverter_n = low.add(None, "xinvn", ["VSS", "PDN"], ["PD"])
     off_cn = low.add(None, "xoffcn", ["VCN", "VSS"], ["PD"])
     low.add(None, "xoffl", ["VSS", "VL"], ["PD"])
+    off_vm = low.add(None, "xoffm", ["VM", "VSS"], ["PD"])
     weak_n = low.add(None, "xnc2", ["VCN", "VSS"], ["VCN"])
     low.add(None, "xnl2", ["XN", "VL"] * 2 + ["XN"], ["VCN"] * 4)
     low.group("xnl3", [(["VSS", "XN"] * 2, ["VL"] * 3)], "VSS", DEVICE_GAP)
@@ -232,6 +234,12 @@ def bias(kit, sizes):
     sheet.box("m3", vm_tab[0] - 0.2, vm_tab[1] - 0.2, vm_tab[0] + 0.2, y_vm + 0.2)
     sheet.top_plate_tap(cap_vm, *vm_tab)
     sheet.square("v3", *vm_tab, VIA)
+
+    # VM's power-down pull, from its drain track down to the VM wire
+    x = off_vm.strip_x[0]
+    sheet.stub(x, y_vm, low.reach_track("VM", x))
+    sheet.square("v3", x, y_vm, VIA)
+    sheet.box("m3", min(x, vm_tab[0]) - 0.2, y_vm - 0.2, max(x, x_join) + 0.2, y_vm + 0.2)
 
     low.draw_wires()
     high.draw_wires()
