@@ -404,3 +404,27 @@ same length and bend. With the TIAs extracted, the search at tt still failed, an
 100 TOhm shunt on every node (.options rshunt=1e14 in benches/noise.sp). The noise at tt reads 10.504
 uVrms with the shunts, against 10.506 uVrms from the transient start without them (ngspice alone on the
 signoff sim run folder).
+
+## The idle set in power-down
+
+The first power-down pulled every bias line to the rail that turns it off, and the standby current read
+91 uA at tt (powerdown bench, transient). Splitting VDD by block put all of it in the array. The pull-up
+of the idle set's wired NOR takes its gate from VH, so with VH at VDD and every enable low nothing drove
+ANY, which floated to mid-rail, and both inverters after it conducted. The NOR got a ninth input, an
+NMOS on PD, which holds ANY low in power-down, so IDLE is low and the idle set is off. The array was
+redrawn with it, and the standby current fell to 2.6 nA at tt.
+
+## VM's slow fall in power-down
+
+With the divider cut at the top, VM fell through the lower half alone, about 2 us for each e-fold with
+13 pF on it. Until it was down the followers of the idle set, whose drains sit on VDD, drew from VDD,
+and the standby current still changed by a factor of four across the window. VM is now grounded by an
+NMOS on PD in the bias generator.
+
+## Wake-up read against a line that still moved
+
+The wake-up was first counted against each line's value at the end of the run. VH settles with a time
+constant of about 1.7 us at ss_hot (53 pF of tail gates on a 10 uA branch), and the outputs' common
+mode follows it, because a tail current error flows through Rf. Two runs ending 3 us apart then read
+11.9 and 12.2 us. The post now takes each line's final value from an exponential through its last
+three microseconds, and runs of 22 and 25 us agree within 10 ns (12.525 and 12.517 us at ss_hot).
