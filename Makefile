@@ -57,12 +57,17 @@ datasheet-plots: rtl gds
 # the front end's side of the mux: the charge that the inputs draw at enable edges at every locked
 # corner, and settling at tt and the slow corners with 250 and 280 kOhm in every input leg, the two
 # ends of the bracket on the largest source resistance
+# then the ADC's side at every locked corner: acquisition after a conversion, VM under a load
+# current, wide-band noise
 interface: all
 	signoff sim benches/interface.toml input_charge --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/interface/input_charge
 	signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=250000 -j 3 --out build/interface/rsource_250k
 	@echo "280 kOhm ends the bracket, so a settling row must miss there at one corner at least"
 	signoff sim benches/interface.toml settling --corner tt,ss_cold,ss_hot --at rsource=280000 -j 3 \
 	  --out build/interface/rsource_280k; grep -q missed build/interface/rsource_280k/spec/table.md
+	signoff sim benches/interface.toml acquisition --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/interface/acquisition
+	signoff sim benches/interface.toml vm_load --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/interface/vm_load
+	signoff sim benches/interface.toml noise_wide --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/interface/noise_wide
 
 # the project's own measurement of LU.b and the wide-metal spacing
 rules: gds

@@ -412,3 +412,134 @@ def test_noise_post_no_figure(tmp_path):
 
 def test_noise_post_missing_log(tmp_path):
     assert run_post("noise_post", tmp_path).returncode != 0
+
+
+# acquisition, from a known recovery after the reconnection
+
+def acquisition_waveform(tau=10e-9, late=0.0):
+    t = np.round(np.arange(0, 1150.05e-9, 0.1e-9), 13)
+    track = np.interp(t, [0, 450e-9, 450.1e-9, 850e-9, 850.1e-9, 1], [1, 1, 0, 0, 1, 1])
+    en4 = np.interp(t, [0, 510e-9, 510.1e-9, 1], [0, 0, 3.3, 3.3])
+    channel = np.where(t < 510e-9, -1.0, 1.0 - 2.0 * np.exp(-np.clip(t - 510e-9, 0, None) / (tau + late)))
+    after = np.clip(t - 850.1e-9, 0, None)
+    vout = np.where(t < 850.1e-9, channel, 1.0 - 2.0 * np.exp(-after / tau))
+    vhold = np.where(t < 450e-9, vout, np.where(t < 850.1e-9, -1.0, vout))
+    return {"time": t, "vout": vout, "vhold": vhold, "track": track, "en4": en4}
+
+
+def test_acquisition_post_known(tmp_path):
+    write_table(tmp_path / "acquisition.txt", acquisition_waveform())
+    result = run_post("acquisition_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["acquisition_ns"] == pytest.approx(0.1 + 10 * math.log(1000), abs=0.05)
+    assert values["span_v"] == pytest.approx(2.0, rel=1e-4)
+    assert values["channel_on_ns"] == pytest.approx(340, abs=0.1)
+
+
+def test_acquisition_post_channel_not_settled(tmp_path):
+    write_table(tmp_path / "acquisition.txt", acquisition_waveform(late=40e-9))
+    result = failed_post("acquisition_post", tmp_path)
+    assert "has not settled" in result.stderr
+
+
+def test_acquisition_post_missing_file(tmp_path):
+    failed_post("acquisition_post", tmp_path)
+
+
+# VM under load, from a known impedance and known shifts
+
+VM_IMPEDANCE = 76e3
+VM_CORNER = 200e3
+
+
+def vm_sweep(path, currents, gain_curvature):
+    rows = {"i-sweep": [], "vout": [], "vcm": [], "vmid": []}
+    for level in (-0.2, 0.0, 0.2):
+        vmid = 1.65 + VM_IMPEDANCE * currents
+        rows["i-sweep"].append(currents)
+        rows["vout"].append(5.0 * (1 - gain_curvature * (currents / 1e-6) ** 2) * level)
+        rows["vcm"].append(vmid + 0.01)
+        rows["vmid"].append(vmid)
+    write_table(path, {name: np.concatenate(value) for name, value in rows.items()})
+
+
+def vm_folder(folder, gain_curvature=1e-3):
+    frequency = 10 ** np.arange(0, 8.05, 0.1)
+    write_table(folder / "vm_impedance.txt",
+                {"frequency": frequency, "zvm": VM_IMPEDANCE / np.sqrt(1 + (frequency / VM_CORNER) ** 2)})
+    for name, step, stop in (("fine", 2e-9, 100e-9), ("coarse", 50e-9, 4e-6)):
+        steps = np.arange(round(stop / step) + 1)
+        vm_sweep(folder / f"vm_load_{name}_in.txt", steps * step, gain_curvature)
+        vm_sweep(folder / f"vm_load_{name}_out.txt", -steps * step, gain_curvature)
+    (folder / "run.log").write_text("vm_op = 1.65\n")
+
+
+def test_vm_load_post_known(tmp_path):
+    vm_folder(tmp_path)
+    result = run_post("vm_load_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["zvm_kohm"] == pytest.approx(76, rel=1e-4)
+    assert values["zvm_dc_kohm"] == pytest.approx(76, rel=1e-4)
+    assert values["zvm_corner_khz"] == pytest.approx(200, rel=0.02)
+    assert values["cm_limit_in_na"] == pytest.approx(1.65e-3 / 76e3 * 1e9, rel=1e-4)
+    assert values["cm_limit_out_na"] == pytest.approx(1.65e-3 / 76e3 * 1e9, rel=1e-4)
+    assert values["gain_limit_in_ua"] == pytest.approx(1.0, rel=0.01)
+    assert values["gain_limit_out_ua"] == pytest.approx(1.0, rel=0.01)
+    assert values["load_limit_na"] == values["cm_limit_in_na"]
+
+
+def test_vm_load_post_gain_never_moves(tmp_path):
+    vm_folder(tmp_path, gain_curvature=0)
+    result = failed_post("vm_load_post", tmp_path)
+    assert "gain moves" in result.stderr
+
+
+def test_vm_load_post_transient_start(tmp_path):
+    vm_folder(tmp_path)
+    (tmp_path / "run.log").write_text("Note: Transient op started\nvm_op = 1.65\n")
+    failed_post("vm_load_post", tmp_path)
+
+
+# wide-band noise, from a single pole on a white floor
+
+NOISE_FLOOR = 27e-9
+NOISE_POLE = 5e6
+
+
+def noise_folder(folder, pole=NOISE_POLE):
+    frequency = 100 * 10 ** (np.arange(141) / 20)
+    output = 5 * NOISE_FLOOR / np.sqrt(1 + (frequency / pole) ** 2)
+    write_table(folder / "noise_wide.txt", {"frequency": frequency, "onoise_spectrum": output,
+                                            "inoise_spectrum": np.full_like(frequency, NOISE_FLOOR)})
+    power = (5 * NOISE_FLOOR) ** 2 * pole * (math.atan(1e9 / pole) - math.atan(100 / pole))
+    (folder / "run.log").write_text(f"output_uvrms = {math.sqrt(power) * 1e6:.10e}\n")
+    return math.sqrt(power) / 5
+
+
+def test_noise_wide_post_known(tmp_path):
+    wide = noise_folder(tmp_path)
+    result = run_post("noise_wide_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["wide_uvrms"] == pytest.approx(wide * 1e6, rel=1e-4)
+    assert values["band_uvrms"] == pytest.approx(NOISE_FLOOR * math.sqrt(9900) * 1e6, rel=1e-3)
+    assert values["floor_nv"] == pytest.approx(27, rel=1e-4)
+    assert values["noise_bandwidth_mhz"] == pytest.approx(5 * (math.atan(200) - math.atan(2e-5)), rel=0.01)
+    assert values["lsb12_rms"] == pytest.approx(wide * 4096 / 0.4, rel=1e-3)
+    assert values["bits16"] == pytest.approx(math.log2(0.4 / math.sqrt(12 * wide ** 2 + (0.4 / 65536) ** 2)),
+                                             rel=1e-3)
+
+
+def test_noise_wide_post_band_not_closed(tmp_path):
+    noise_folder(tmp_path, pole=50e6)
+    result = failed_post("noise_wide_post", tmp_path)
+    assert "died out" in result.stderr
+
+
+def test_noise_wide_post_transient_start(tmp_path):
+    noise_folder(tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text("Note: Transient op started\n" + log)
+    failed_post("noise_wide_post", tmp_path)
