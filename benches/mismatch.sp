@@ -20,9 +20,9 @@ ven7 en7 0 0
 * with .noise must not use it.
 .options reltol=1e-6 vntol=1e-9 gmin=1e-15 klu
 
-* Under mismatch the DC point with a channel on was not always found from scratch, so the outputs
-* and VM start at mid-rail.
-.nodeset v(vm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+* Under mismatch the DC point with a channel on was not always found from scratch, so the outputs,
+* VM and the bus start at mid-rail.
+.nodeset v(vm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xfix.xdut.iop)={vdd/2} v(xfix.xdut.ion)={vdd/2}
 * The enable level reaches the control section as a vector. Reading it from an operating point
 * would cost one more search from scratch.
 .csparam vddd_level = {vddd}

@@ -24,6 +24,7 @@ current.
                      ^ EN0..EN7 (3.3 V)
  clk, rst_n --> amux_sequencer (1.2 V) --> en[7:0] --> amux_level x8
  IBIAS (10 uA) --> amux_bias --> VL, VH (array), VHT (TIAs), VM
+ PD (1.2 V) --> amux_level --> PDH (bias, TIAs, idle set)
 ```
 
 The 1 kOhm source resistance and the 10 pF loads are the bench's model of the front ends and the ADC.
@@ -31,11 +32,11 @@ Every figure below was simulated with them.
 
 | Block | Contents |
 |---|---|
-| amux_bias | cascoded mirrors from IBIAS for the tail gates VL and VH, the TIA bias VHT, and VM from an rppd divider (0.500 VDD). The VL branch has a PMOS diode of its own, so the TIAs' output swings on VHT stay off the tail lines |
+| amux_bias | cascoded mirrors from IBIAS for the tail gates VL and VH, the TIA bias VHT, and VM from an rppd divider (0.500 VDD). The VL branch has a PMOS diode of its own, so the TIAs' output swings on VHT stay off the tail lines. In power-down every line is pulled to the rail that turns it off |
 | amux_channel | complementary input pairs, one simple tail per input transistor, a CMOS transfer gate between the sources of each pair, tail and drain enable switches |
-| amux_idle | a spare tail set, off the bus, that conducts whenever no enable is high (from about 5 ns after the last enable falls), so the bias lines carry the same tail charge through every break |
-| amux_tia | two-stage Miller op-amp with Cc returned to the source of a cascode in the first-stage mirror, Rf = 40 kOhm (rppd) and Cf = 0.4 pF, and 2.5 pF on its VM input. It is stable with 1 to 20 pF on its output |
-| amux_level | 1.2 V to 3.3 V level shifter that wakes with its output low |
+| amux_idle | a spare tail set, off the bus, that conducts whenever no enable is high (from about 5 ns after the last enable falls), so the bias lines carry the same tail charge through every break. PD is a ninth input of its enable NOR |
+| amux_tia | two-stage Miller op-amp with Cc returned to the source of a cascode in the first-stage mirror, Rf = 40 kOhm (rppd) and Cf = 0.4 pF, and 2.5 pF on its VM input. It is stable with 1 to 20 pF on its output. An NMOS grounds OUT in power-down |
+| amux_level | 1.2 V to 3.3 V level shifter that wakes with its output low, one for each enable and one for PD |
 | amux_sequencer | one-hot scan with a two-cycle break before every channel |
 
 ## Pins
@@ -44,6 +45,7 @@ Every figure below was simulated with them.
 |---|---|---|---|
 | INP0..7, INN0..7 | 3.3 V | in | channel inputs, common mode at VM, 400 mV differential span (+-200 mV) |
 | EN0..7 | 1.2 V | in | channel enables, from the sequencer's en[7:0] |
+| PD | 1.2 V | in | power-down, asserted high |
 | OUTP, OUTN | 3.3 V | out | differential output around VM, for a 10 pF ADC input |
 | VM | 3.3 V | out | mid-rail reference, also the common mode that the front ends must drive |
 | IBIAS | 3.3 V | in | 10 uA bias current into a diode-connected NMOS |
@@ -90,6 +92,11 @@ adds a 240 ns stop and the plain 40 ns break after an overloaded channel, at tt 
 10 MHz were not run, nor an overloaded channel followed by an empty mask or a 10 MHz break. The level shifters add 0.4 to
 0.75 ns to a rising enable and 1.6 to 2.2 ns to a falling one (block bench level_flip over the
 crossings, schematic). Settling is counted from the enable edge at the channel.
+
+The sequencer needs nothing for power-down, because the system stops the clock. It holds run low (or
+stops clk) and then asserts PD. After PD falls it must wait out the wake-up, 12.5 us at the worst
+locked corner, before it raises run again, and the first sample that the ADC holds after that is valid.
+A channel left enabled through the sleep settles with the bias lines, within the same 12.5 us.
 
 The sequencer is synthesized on sg13g2_stdcell and placed and routed by the kit's stock OpenROAD flow
 (flow/run_flow.sh, `make flow`) at 50 MHz with a 5% derate. The routed block has no violation, and
@@ -193,6 +200,45 @@ legs alone is about 9.1 uVrms from 100 Hz to 10 kHz (hand calculation).
 The outputs are specified for 1 to 20 pF each. A SAR ADC loads them with its sampling capacitor while it
 tracks (10 pF in every bench) and with only its wiring and switches while it converts, and the TIA
 loops keep at least 60 degrees over that range in every state (stability bench, table below).
+
+## Power-down
+
+A recorder that samples in bursts can put the mux to sleep between them with PD. While PD is high,
+every current path of the 3.3 V rail is off: the bias branches, the VM divider, both TIAs, the idle set
+and every channel. A level shifter like those of the enables carries PD to the analog rail. In the
+bias generator the gate line of the NMOS copies is cut from the reference diode and grounded, so every
+branch stops, and each line is pulled to the rail that turns its transistors off. The top of the VM
+divider is opened and VM is grounded. Each TIA grounds its output, and its input and the bus follow
+through Rf. PD is also a ninth input of the idle set's enable NOR, which keeps the idle switches open
+while VH holds the NOR's pull-up off.
+
+| Node with PD high | Level |
+|---|---|
+| OUTP, OUTN | VSS, through a 2/0.45 um NMOS in each TIA |
+| VM | VSS, through a 1/0.45 um NMOS |
+| IOP, ION | VSS, through Rf |
+| VL | VSS |
+| VH, VHT | VDD |
+| IBIAS | 0.81 to 0.94 V with the bench current on (0.88 V at tt) |
+
+The system may leave the bench current on. It then flows through the reference diode to VSS, which
+costs 10 uA from the system's own source, and the mux draws no more from VDD than without it (2.5 nA
+against 2.8 nA at tt).
+
+| Parameter | Conditions | tt | Worst over the locked corners | Limit | Source |
+|---|---|---|---|---|---|
+| Standby current | VDD and VDDD together, PD high, bench current off, every enable low, from a transient | 2.8 nA | 0.12 uA (ff_hot) | 1 uA | extracted, powerdown bench |
+| Wake-up | from PD falling until VL, VH, VM and both outputs stay within 1% and a channel enabled at the same edge within 0.1% of its step | 11.4 us | 12.5 us (ss_hot) | 20 us | extracted, powerdown bench |
+| Enables seen high | both rails ramped from zero with PD high | 0 | 0 | 0 | extracted, powerdown bench |
+
+PD is never what holds the mux off at power-up. The enables' level shifters wake with their outputs low
+whatever PD does, and the start-up bench (PD low) and the powerdown bench (PD high while both rails
+ramp) both see no enable rise. The PD level shifter wakes low as well, so while VDDD is still off the
+analog part starts, and it stops once VDDD is up with PD high.
+
+The wake-up is set by VH. The gates of the eighteen PMOS tails hang on it, and its 10 uA branch slews
+them down by about 1 V and then settles with a time constant near 1.7 us. The outputs' common mode
+follows, because any difference between the NMOS and PMOS tail currents flows through Rf.
 
 ## Channel model
 

@@ -424,7 +424,7 @@ NMOS on PD in the bias generator.
 ## Wake-up read against a line that still moved
 
 The wake-up was first counted against each line's value at the end of the run. VH settles with a time
-constant of about 1.7 us at ss_hot (53 pF of tail gates on a 10 uA branch), and the outputs' common
-mode follows it, because a tail current error flows through Rf. Two runs ending 3 us apart then read
-11.9 and 12.2 us. The post now takes each line's final value from an exponential through its last
+constant of about 1.7 us at ss_hot (the gates of eighteen 160/8 um tails on a 10 uA branch), and the
+outputs' common mode follows it, because a tail current error flows through Rf. Two runs ending 3 us
+apart then read 11.9 and 12.2 us. The post now takes each line's final value from an exponential through its last
 three microseconds, and runs of 22 and 25 us agree within 10 ns (12.525 and 12.517 us at ss_hot).
