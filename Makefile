@@ -107,7 +107,16 @@ crossings: all
 	status=$$?; echo; cat build/crossings/spec/table.md; exit $$status
 
 # one second of eight tones through the channel model, fitted at tt, recorded in doc/long_scan.md
+# together with the model against three transistor-level frames at tt and ss_cold, and channel 0
+# alone at both ends of its range for the crosstalk that the bias lines could carry
+LONG_SCAN := build/long_scan
 long-scan: all
-	signoff sim signoff/anode_mux.toml model --corner tt -j 1 --out build/long_scan
-	python3 model/scan.py build/long_scan/spec/model/tt/model_parameters.json --seconds 1 --seed 1 \
+	signoff sim signoff/anode_mux.toml model --corner tt,ss_cold -j 1 --out $(LONG_SCAN)/model
+	signoff sim benches/long_scan.toml scan_frames --corner tt,ss_cold -j 2 --out $(LONG_SCAN)/frames
+	signoff sim benches/long_scan.toml scan_lone --corner tt --at lone=0.175,-0.175 -j 2 --out $(LONG_SCAN)/lone
+	python3 model/scan.py $(LONG_SCAN)/model/spec/model/tt/model_parameters.json --seconds 1 --seed 1 \
+	  --frame $(LONG_SCAN)/model/spec/model/tt/model_parameters.json $(LONG_SCAN)/frames/spec/scan_frames/tt/scan_frames.txt \
+	  --frame $(LONG_SCAN)/model/spec/model/ss_cold/model_parameters.json \
+	  $(LONG_SCAN)/frames/spec/scan_frames/ss_cold/scan_frames.txt \
+	  --lone $(LONG_SCAN)/lone/spec/scan_lone/tt_lone_0.175/scan_frames.txt $(LONG_SCAN)/lone/spec/scan_lone/tt_lone_-0.175/scan_frames.txt \
 	  --record doc/long_scan.md

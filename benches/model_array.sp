@@ -2,7 +2,11 @@ anode-mux model: each channel of the array into a bus held at VM
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vl vh vht vmbias 0 vdd 0 amux_bias
+xbias ibias vlb vhb vht vmbias 0 vdd 0 amux_bias
+
+* offsets in the tail gate lines, for the gain's share of a line disturbance
+vlow vl vlb 0
+vhigh vh vhb 0
 
 * A stiff VM, because the bus's common-mode current would move the divider's own VM with the input.
 vmid vm 0 {vdd/2}
@@ -58,6 +62,14 @@ foreach index 0 1 2 3 4 5 6 7
   let ibus = i(vbusp) - i(vbusn)
   wrdata $inputdir/model_array_{$index}.txt ibus
   alter ven{$index} dc = 0
+end
+
+* channel 0 at +-175 mV with each line 1 mV low, as built and 1 mV high
+alter ven0 dc = $level
+foreach line vlow vhigh
+  dc vdiff -0.175 0.175 0.35 {$line} -1m 1m 1m
+  let ibus = i(vbusp) - i(vbusn)
+  wrdata $inputdir/model_array_{$line}.txt ibus
 end
 .endc
 .end

@@ -7,6 +7,7 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 CHANNELS = 8
+LINES = ("VL", "VH")
 
 
 class ModelError(ValueError):
@@ -47,6 +48,26 @@ class Channel:
         return 1 / (4 * self.tau)
 
 
+@dataclass(frozen=True)
+class BiasLine:
+    """A tail gate line of the array (VL or VH), as its deviation v from the level it holds at idle.
+
+    Every channel change kicks the line, and it returns as v exp(-t / tau). In a running scan the
+    change into channel c (the previous enable falling and channel c's rising 40 ns later) adds
+    change[c], and the first channel after idle adds start. The line sets the tail currents of
+    every channel, so a channel held while its line stands at v has the gain G (1 + sensitivity v).
+    """
+
+    name: str
+    tau: float                  # s
+    sensitivity: float          # relative gain per volt on the line, 1/V
+    start: float                # kick of the first channel after idle, V
+    change: tuple               # kick of the change into channel 0 to 7, V
+
+    def decay(self, time):
+        return math.exp(-time / self.tau)
+
+
 UNITS = {
     "gain": "V/V",
     "offset": "V",
@@ -56,6 +77,12 @@ UNITS = {
     "noise_corner": "Hz",
 }
 NON_NEGATIVE = ("tau", "noise_white", "noise_corner")
+LINE_UNITS = {
+    "tau": "s",
+    "sensitivity": "1/V",
+    "start": "V",
+    "change": "V",
+}
 
 
 def channel_to_dict(channel):
@@ -87,13 +114,57 @@ def channel_from_dict(entry, index):
     return Channel(**values)
 
 
-def save_parameters(path, channels, corner, source):
+def line_to_dict(line):
+    entry = {"name": line.name}
+    for name, unit in LINE_UNITS.items():
+        value = getattr(line, name)
+        entry[name] = {"value": list(value) if name == "change" else value, "unit": unit}
+    return entry
+
+
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def line_from_dict(entry):
+    if not isinstance(entry, dict) or entry.get("name") not in LINES:
+        raise ModelError(f"bias line: the name must be one of {', '.join(LINES)}")
+    name = entry["name"]
+    unknown = set(entry) - set(LINE_UNITS) - {"name"}
+    if unknown:
+        raise ModelError(f"bias line {name}: unknown quantity {sorted(unknown)[0]}")
+    values = {}
+    for quantity_name, unit in LINE_UNITS.items():
+        quantity = entry.get(quantity_name)
+        if not isinstance(quantity, dict) or set(quantity) != {"value", "unit"}:
+            raise ModelError(f"bias line {name}: {quantity_name} must have exactly a value and a unit")
+        if quantity["unit"] != unit:
+            raise ModelError(f"bias line {name}: {quantity_name} is in {quantity['unit']!r}, not {unit!r}")
+        value = quantity["value"]
+        if quantity_name == "change":
+            if not isinstance(value, list) or len(value) != CHANNELS or not all(map(_finite, value)):
+                raise ModelError(f"bias line {name}: change must be {CHANNELS} finite numbers")
+            value = tuple(float(kick) for kick in value)
+        elif not _finite(value):
+            raise ModelError(f"bias line {name}: {quantity_name} is not a finite number")
+        else:
+            value = float(value)
+        values[quantity_name] = value
+    if values["tau"] <= 0:
+        raise ModelError(f"bias line {name}: tau must be positive")
+    return BiasLine(name=name, **values)
+
+
+def save_parameters(path, channels, lines, corner, source):
     if len(channels) != CHANNELS:
         raise ModelError(f"{CHANNELS} channels are needed, got {len(channels)}")
+    if sorted(line.name for line in lines) != sorted(LINES):
+        raise ModelError(f"the bias lines must be {', '.join(LINES)}")
     document = {
         "generated_by": source,
         "corner": corner,
         "channels": [channel_to_dict(channel) for channel in channels],
+        "bias_lines": [line_to_dict(line) for line in lines],
     }
     with open(path, "w") as handle:
         json.dump(document, handle, indent=2)
@@ -101,7 +172,7 @@ def save_parameters(path, channels, corner, source):
 
 
 def load_parameters(path):
-    """The corner and the eight channels of a parameter file."""
+    """The corner, the eight channels and the bias lines of a parameter file."""
     try:
         with open(path) as handle:
             document = json.load(handle)
@@ -116,7 +187,14 @@ def load_parameters(path):
     channels = document["channels"]
     if len(channels) != CHANNELS:
         raise ModelError(f"{path}: {CHANNELS} channels are needed, got {len(channels)}")
+    lines = document.get("bias_lines")
+    if not isinstance(lines, list):
+        raise ModelError(f"{path}: no list of bias lines")
     try:
-        return document["corner"], [channel_from_dict(entry, index) for index, entry in enumerate(channels)]
+        channels = [channel_from_dict(entry, index) for index, entry in enumerate(channels)]
+        lines = [line_from_dict(entry) for entry in lines]
     except ModelError as error:
         raise ModelError(f"{path}: {error}") from None
+    if sorted(line.name for line in lines) != sorted(LINES):
+        raise ModelError(f"{path}: the bias lines must be {', '.join(LINES)}, each once")
+    return document["corner"], channels, lines

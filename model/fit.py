@@ -66,3 +66,36 @@ def integrated_noise(frequency, density):
     frequency, density = np.asarray(frequency, float), np.asarray(density, float)
     power = density ** 2
     return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
+
+
+def fit_line_kicks(t, v, events, edges, settle=100e-9):
+    """Kicks and return constant of a line v(t) = v0 + sum over events e before t of k_e exp(-(t - t_e) / tau).
+
+    v0 is the level before the first edge. Samples less than settle after any edge hold the switching
+    spike and are left out. At each tau of a logarithmic grid the kicks are a linear least-squares
+    fit, and the tau with the smallest residue wins. Returns tau (s), the kicks in the order of
+    events, and the rms residue.
+    """
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    events, edges = np.asarray(events, float), np.sort(np.asarray(edges, float))
+    if len(events) == 0 or t[0] >= edges[0] or t[-1] <= edges[-1] + settle:
+        raise MeasureError("the record must start before the first edge and end after the last")
+    level = float(np.interp(edges[0], t, v))
+
+    # time since the latest edge, infinite before the first
+    latest = np.searchsorted(edges, t, side="right") - 1
+    since = np.where(latest >= 0, t - edges[np.maximum(latest, 0)], np.inf)
+    used = since >= settle
+    if used.sum() < 4 * len(events):
+        raise MeasureError("too few samples between the edges")
+    time, deviation = t[used], v[used] - level
+
+    best = None
+    for tau in np.geomspace(20e-9, 50e-6, 601):
+        elapsed = time[:, None] - events[None, :]
+        design = np.where(elapsed >= 0, np.exp(-np.maximum(elapsed, 0) / tau), 0.0)
+        kicks, *_ = np.linalg.lstsq(design, deviation, rcond=None)
+        residue = float(np.sqrt(np.mean((design @ kicks - deviation) ** 2)))
+        if best is None or residue < best[2]:
+            best = (float(tau), kicks, residue)
+    return best
