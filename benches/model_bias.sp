@@ -63,7 +63,7 @@ xlev7 en7 enh7 vddd vdd 0 amux_level
 vbusp vm iop 0
 vbusn vm ion 0
 xdut inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp7 inn7
-+ enh0 enh1 enh2 enh3 enh4 enh5 enh6 enh7 iop ion vm vl vh vdd 0 amux_array
++ enh0 enh1 enh2 enh3 enh4 enh5 enh6 enh7 0 iop ion vm vl vh vdd 0 amux_array
 
 * A 40 ns step limit with trtol=25 keeps VL and VH within 1 uV of a run in 1 ns steps, at a third
 * of its time.
