@@ -109,10 +109,11 @@ typical: all
 clean:
 	rm -rf build
 
-# block benches and the whole-circuit stability bench once at the crossings outside the locked
+# block benches and the whole-circuit stability and power-down benches once at the crossings outside the locked
 # corners, side by side
 CROSSINGS := ss_cold,ss_cold_hv,ff_bcs_hot_lv,sf_cold,ss_bcs_cold,ff_wcs_cold
-BLOCK_BENCHES := bias_block channel_block idle_block level_flip level_powerup tia_loop tia_step linearity stability
+BLOCK_BENCHES := bias_block bias_startup channel_block idle_block level_flip level_powerup tia_loop tia_step linearity stability \
+  powerdown
 crossings: all
 	@signoff sim benches/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings; \
 	status=$$?; echo; cat build/crossings/spec/table.md; exit $$status

@@ -23,8 +23,8 @@ BENCHES = ("linearity", "settling", "noise")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 TOLERANCE = 1e-3
-EXTRACTED = ("Whole-circuit simulation with amux_array and amux_tia extracted from their layouts, "
-             "the other blocks on their schematics.")
+EXTRACTED = ("Whole-circuit simulation with amux_array, amux_tia and amux_bias extracted from their "
+             "layouts, the level shifters on their schematics.")
 SIZE = (8, 5)
 DPI = 100
 
@@ -65,7 +65,7 @@ class Run:
         cells = self.path("cells.spice")
         with open(cells) as handle:
             lines = handle.readlines()
-        for block in ("amux_array", "amux_tia"):
+        for block in ("amux_array", "amux_tia", "amux_bias"):
             if not any(line.startswith(f"* {block}, extracted") for line in lines):
                 raise DatasheetError(f"{cells}: {block} was not extracted in this run")
 
