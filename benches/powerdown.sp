@@ -51,7 +51,7 @@ xdut inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6 inp7 
 .save v(outp) v(outn) v(vm) v(ibias) v(xdut.vl) v(xdut.vh) v(xdut.vht) v(xdut.pdh) i(vdd) i(vddd)
 + v(xdut.enh0) v(xdut.enh1) v(xdut.enh2) v(xdut.enh3) v(xdut.enh4) v(xdut.enh5) v(xdut.enh6) v(xdut.enh7)
 .control
-tran 20n 22u 0 20n uic
+tran 10n 22u 0 10n uic
 set wr_singlescale
 set wr_vecnames
 let vl = v(xdut.vl)

@@ -5,7 +5,8 @@ built at transistor level on IHP SG13G2. Each channel takes the differential out
 amplifier. The selected channel turns that voltage into a differential current on a shared bus, and two
 transimpedance amplifiers (TIAs) turn the bus current back into a differential voltage around the mid-rail
 reference VM for the ADC. A SystemVerilog sequencer on the 1.2 V core rail scans the channels, and our own
-level shifters carry its enables up to the 3.3 V analog rail.
+level shifters carry its enables up to the 3.3 V analog rail. A power-down pin, PD, turns off every
+current path of the analog rail between bursts of samples.
 
 The channel keeps the technique of MUX2B from "Analog-VLSI Open-IP for Advanced Sensor Signal Processing
 (5)", section 2. An NMOS and a PMOS input pair share the two inputs, every input transistor has its own
@@ -22,6 +23,7 @@ bus, so it draws no current.
                      ^ EN0..EN7 (3.3 V)
  clk, rst_n --> amux_sequencer (1.2 V) --> en[7:0] --> amux_level x8
  IBIAS (10 uA) --> amux_bias --> VL, VH (array), VHT (TIAs), VM
+ PD (1.2 V) --> amux_level --> PDH (bias, TIAs, idle set)
 ```
 
 ## Results
@@ -83,13 +85,15 @@ at tt (idle_supply bench).
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the
 benches at every corner, draws the mismatch samples, applies the planted faults and holds each figure to
-the limits of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Three
+the limits of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Four
 configurations are run. signoff/amux_array.toml judges the drawn array (DRC, LVS, extraction, the
 array_nonlinearity row and the planted layout and schematic faults), signoff/amux_tia.toml the drawn TIA
-(DRC, LVS, extraction, the tia_stability row and a planted layout fault), and signoff/anode_mux.toml the
-whole mux, with the extracted array and TIAs in every whole-circuit bench, the channel model (model
-bench) and the sequencer's logic benches and stock OpenROAD flow (sequencer and flow benches). Their
-limits are locked copies in signoff/amux_array.limits.toml, signoff/amux_tia.limits.toml and
+(DRC, LVS, extraction, the tia_stability row and a planted layout fault), signoff/amux_bias.toml the
+drawn bias generator (DRC, LVS, extraction, the bias_startup row and a planted layout fault), and
+signoff/anode_mux.toml the whole mux, with the extracted array, TIAs and bias generator in every
+whole-circuit bench, the channel model (model bench) and the sequencer's logic benches and stock
+OpenROAD flow (sequencer and flow benches). Their limits are locked copies in
+signoff/amux_array.limits.toml, signoff/amux_tia.limits.toml, signoff/amux_bias.limits.toml and
 signoff/anode_mux.limits.toml.
 
 ## Getting started
@@ -109,11 +113,11 @@ A few targets stay outside CI because they are long or write committed files:
 
 | Target | What it does |
 |---|---|
-| `make crossings` | every block bench of benches/blocks.toml and the whole-circuit stability bench (extracted array and TIAs) once at the crossings outside the locked corners (slow and cold at 3.6 V, fast and hot at 3.0 V with bcs passives, skewed devices when cold, rppd against transistors), side by side, recorded in doc/design_review.rst |
-| `make long-scan` | the model bench at tt, then one second of eight tones through the channel model, recorded in doc/long_scan.md |
+| `make crossings` | every block bench of benches/blocks.toml and the whole-circuit stability and power-down benches (extracted array, TIAs and bias generator) once at the crossings outside the locked corners (slow and cold at 3.6 V, fast and hot at 3.0 V with bcs passives, skewed devices when cold, rppd against transistors), side by side, recorded in doc/design_review.rst |
+| `make long-scan` | the model bench at tt and ss_cold, three whole-circuit frames at dwell 14 at both corners and channel 0 alone at both full scales at tt (benches/long_scan.toml), then one second of eight tones through the channel model and the model's frames held against the whole circuit's, recorded in doc/long_scan.md |
 | `make datasheet-plots` | the whole-circuit runs behind the datasheet and its four plots (doc/plot_datasheet.py) |
 | `signoff sim signoff/anode_mux.toml overload_stop` | a channel overloaded for 2.2 us, then an 80 ns stop, a 240 ns stop or the plain 40 ns break before a full-scale channel (benches/overload_stop.sp, no row) |
-| `make interface` | the charge that the inputs draw at enable edges (benches/input_charge.sp) at every locked corner, and the settling bench with 250 and 280 kOhm in every input leg at tt, ss_cold and ss_hot, into build/interface |
+| `make interface` | the charge that the inputs draw at enable edges (benches/input_charge.sp) at every locked corner, and the settling bench with 250 and 280 kOhm in every input leg at tt, ss_cold and ss_hot, then the ADC's side at every locked corner: the acquisition after a conversion (benches/acquisition.sp), VM under a load current (benches/vm_load.sp) and the noise over the whole band (benches/noise_wide.sp), into build/interface |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow |
 | `make plots` | doc/amux_array_layout.png, doc/amux_tia_layout.png and doc/amux_bias_layout.png from the GDS |
 | `make gds`, `make rules` | the array's, the TIA's and the bias generator's GDS, and LU.b and the wide-metal spacing measured on each by layout/check_rules.py |
@@ -144,12 +148,12 @@ noise row missed there, which does not stop it. The longest bench at tt is the s
 
 | Block | File | Contents |
 |---|---|---|
-| amux_bias | spice/amux_bias.sp, layout/amux_bias.py | wide-swing cascoded mirrors from IBIAS for VL and VH, each PMOS unit on a diode of its own, VHT for the TIAs, VM from an rppd divider, drawn at 119 x 128 um |
+| amux_bias | spice/amux_bias.sp, layout/amux_bias.py | wide-swing cascoded mirrors from IBIAS for VL and VH, each PMOS unit on a diode of its own, VHT for the TIAs, VM from an rppd divider, and the power-down switches that cut the mirrors' gate line and pull every line to its off rail, drawn at 121 x 128 um |
 | amux_channel | spice/amux_channel.sp | complementary input pairs (PMOS in the VDD well), four tails, two transfer gates, tail and drain enable switches, parking switches, ENB inverter |
-| amux_idle | spice/amux_idle.sp | a spare tail set, off the bus, that conducts whenever no enable is high |
+| amux_idle | spice/amux_idle.sp | a spare tail set, off the bus, that conducts whenever no enable is high and PD is low |
 | amux_array | spice/amux_array.sp, layout/amux_array.py | eight channels and the idle set on IOP/ION, drawn at a 60 um pitch (562 x 155 um) |
-| amux_tia | spice/amux_tia.sp, layout/amux_tia.py | two-stage Miller op-amp with a cascoded first-stage mirror and Cc returned to the cascode source (indirect compensation), Rf 40 kOhm, Cf 0.4 pF and VM decoupling, no clamps, drawn at 140 x 109 um |
-| amux_level | spice/amux_level.sp | 1.2 V to 3.3 V level shifter that wakes with its output low |
+| amux_tia | spice/amux_tia.sp, layout/amux_tia.py | two-stage Miller op-amp with a cascoded first-stage mirror and Cc returned to the cascode source (indirect compensation), Rf 40 kOhm, Cf 0.4 pF and VM decoupling, no clamps, an NMOS that grounds OUT in power-down, drawn at 141 x 109 um |
+| amux_level | spice/amux_level.sp | 1.2 V to 3.3 V level shifter that wakes with its output low, one for each enable and one for PD |
 | anode_mux | spice/anode_mux.sp | top level |
 | amux_sequencer | rtl/amux_sequencer.sv | one-hot scan with a two-cycle break before every channel |
 
@@ -157,8 +161,8 @@ Around the circuits sit the channel model and the flow.
 
 | Part | Files | Contents |
 |---|---|---|
-| channel model | model/channel.py, model/fit.py, model/bench.py, benches/model_*.sp | each channel as G (x - Vos) + a3 x^3 with a settling constant and an input noise density, fitted to block runs (the array with its bus held at VM, amux_tia alone, a current step into both TIAs with the array on the bus, .noise of both) and held against the whole circuit |
-| long scan | model/scan.py | one second of eight tones through the model at dwell 14, per channel gain, SNDR, worst spur and crosstalk |
+| channel model | model/channel.py, model/fit.py, model/bench.py, benches/model_*.sp | each channel as G (x - Vos) + a3 x^3 with a settling constant and an input noise density, and the tail lines VL and VH as two slow states that every channel change kicks and that scale every gain, fitted to block runs (the array with its bus held at VM, amux_tia alone, a current step into both TIAs with the array on the bus, a scan of the array and the bias generator, .noise of both) and held against the whole circuit |
+| long scan | model/scan.py | one second of eight tones through the model at dwell 14, per channel gain, SNDR, worst spur and crosstalk, and the model's first frames after idle against whole-circuit frames |
 | stock flow | flow/run_flow.sh, flow/config.mk, flow/constraint.sdc | the sequencer through ORFS on sg13g2_stdcell at 50 MHz, slow and fast Liberty corners, 5% derate, and the figures from OpenSTA on the routed netlist with its extracted parasitics |
 | gate netlist | flow/synth_sequencer.tcl, flow/gates_cdl.tcl | Yosys synthesis, then OpenROAD's write_cdl with the kit's CDL, for the supply bench |
 | measurements | model/measure.py | line fits, settling, gain, offset and matching, shared by the post scripts |
@@ -171,6 +175,7 @@ The datasheet is doc/datasheet.md.
 |---|---|---|---|
 | INP0..7, INN0..7 | 3.3 V | in | channel inputs, common mode at VM, 400 mV differential span |
 | EN0..7 | 1.2 V | in | channel enables from the sequencer |
+| PD | 1.2 V | in | power-down, asserted high |
 | OUTP, OUTN | 3.3 V | out | differential output around VM, 2.0 V span at tt |
 | VM | 3.3 V | out | mid-rail reference |
 | IBIAS | 3.3 V | in | 10 uA bench current |
@@ -187,14 +192,15 @@ layout/amux_array.py draws the array with the kit's PCells and writes build/gds/
 committed). The channels and the idle set sit in a row with dummy cells at both ends. Each pair of tails
 is interleaved ABBA and BAAB over its rows, the input pairs are A BB A (NMOS) and A BB AA BB A (PMOS), and
 every row ends in shorted dummies. IOP and ION run the length of the row on Metal3 between two VSS lines,
-and VL, VH, VM and the eight enables run on Metal5. The script reads the device sizes from the channel and
+and VL, VH, VM and the eight enables run on Metal5. PD reaches only the idle set, where it drives a
+ninth pull-down of the enable NOR, and is labelled there on Metal4. The script reads the device sizes from the channel and
 idle netlists, so a change there reaches the layout and LVS.
 
 ![amux_array layout](doc/amux_array_layout.png)
 
-layout/amux_tia.py draws one TIA and writes build/gds/amux_tia.gds. Both layout scripts import the kit's
-PCells, the rule values and the rows of devices from layout/drawing.py. The NMOS row holds the output
-driver, the mirror load (ABBA) and the cascodes (A BB A), each group between shorted dummies, and the
+layout/amux_tia.py draws one TIA and writes build/gds/amux_tia.gds. The three layout scripts import the
+kit's PCells, the rule values, the caps and the rows of devices from layout/drawing.py. The NMOS row
+holds the power-down clamp, the output driver, the mirror load (ABBA) and the cascodes (A BB A), each group between shorted dummies, and the
 input pair sits above it in a well of its own tied to the tail, interleaved A BB AA BB A with dummies.
 The PMOS output source, the tail and the cascode bias fill two rows in the VDD well, with a tie on each
 side. Cc sits left of the rows, and Rf (one rppd folded once), Cf and the VM capacitor to the
@@ -205,8 +211,8 @@ extraction has no capacitance from OUT to IN, and from FB, which the top level j
 ![amux_tia layout](doc/amux_tia_layout.png)
 
 layout/amux_bias.py draws the bias generator and writes build/gds/amux_bias.gds. The NMOS row holds the
-reference mirror in unit fingers (A B C D E D C B A), the pass switch, the power-down pulls and the VL
-branch, and the PMOS row above it holds the VHT and VHA diodes with their copies, the VH branch and the
+reference mirror in unit fingers (A B C D E D C B A), the pass switch, the power-down pulls (VM's
+among them) and the VL branch, and the PMOS row above it holds the VHT and VHA diodes with their copies, the VH branch and the
 PMOS pulls. The VM divider lies below, two rppd halves in six straight strips each, side by side
 A B A B, between the VM and VL caps. The other three caps sit above the PMOS row.
 
@@ -220,7 +226,7 @@ Every part of the specification is built. One row is still unmet and stands in s
 prints, with its best figures: the stretch noise row is above 10 uVrms at three of the four corners.
 Magic extracts no well junction, so the extracted TIAs lack the junction of the input pair's well, which
 sits on the tail. That gap stands in signoff/pending as a tool row, and the own row tia_stability_well
-adds the junction at tt in its place. The
-array and the TIAs are drawn. The bias generator and the level shifters are not drawn yet and are
-simulated from their schematics, and the bias generator stands in signoff/pending until it is. doc/design_review.rst holds the review findings and the cases that
-cover them, and doc/failures.md the design failures met so far.
+adds the junction at tt in its place. The array, the TIAs and the bias generator are drawn and simulated
+from their layouts. The level shifters are not drawn and are simulated from their schematics.
+doc/design_review.rst holds the review findings and the cases that cover them, and doc/failures.md the
+design failures met so far.

@@ -174,20 +174,20 @@ Each enable edge moves the gates, sources and switches of the channel's input pa
 end must supply or take back that charge. The table gives the charge drawn from each input through its
 1 kOhm source resistor, integrated from 20 ns before the enable's edge at the cell to 1 us after it,
 for channel 3 at zero input and channel 4 at positive full scale. The fall returns the same charge
-within 0.05 fC. The current peaks at 44 to 59 uA and falls below 20 nA within about 20 ns. INN draws
+within 0.04 fC. The current peaks at 44 to 59 uA and falls below 20 nA within about 20 ns. INN draws
 about 3 fC more than INP at zero input, because it runs closer to the channel's ENB line in the
 layout (1.34 fF against 0.28 fF).
 
 | Charge at the enable's rise | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| INP, zero input | 26.5 fC | 15.0 fC | 19.9 fC | 39.7 fC |
-| INN, zero input | 29.7 fC | 18.0 fC | 22.9 fC | 43.2 fC |
-| INP, +200 mV | 11.3 fC | 0.8 fC | 5.5 fC | 23.6 fC |
-| INN, +200 mV | 45.0 fC | 32.4 fC | 37.3 fC | 59.4 fC |
-| peak current | 46.9 uA | 50.9 uA | 44.1 uA | 58.9 uA |
+| INP, zero input | 26.7 fC | 15.2 fC | 20.1 fC | 39.9 fC |
+| INN, zero input | 30.0 fC | 18.3 fC | 23.1 fC | 43.4 fC |
+| INP, +200 mV | 11.6 fC | 1.0 fC | 5.8 fC | 23.8 fC |
+| INN, +200 mV | 45.2 fC | 32.6 fC | 37.6 fC | 59.6 fC |
+| peak current | 46.9 uA | 51.1 uA | 44.3 uA | 58.9 uA |
 
-These come from `make interface` (benches/input_charge.sp, whole circuit with the extracted array and
-TIAs). Negative full scale was not run, and neither was the charge inside a running scan.
+These come from `make interface` (benches/input_charge.sp, whole circuit with the extracted array, TIAs
+and bias generator). Negative full scale was not run, and neither was the charge inside a running scan.
 
 A front end with more source resistance charges that input capacitance more slowly. With the same
 resistance in every input leg, the settling bench still meets 250 ns in every case of its chain with
@@ -200,6 +200,91 @@ legs alone is about 9.1 uVrms from 100 Hz to 10 kHz (hand calculation).
 The outputs are specified for 1 to 20 pF each. A SAR ADC loads them with its sampling capacitor while it
 tracks (10 pF in every bench) and with only its wiring and switches while it converts, and the TIA
 loops keep at least 60 degrees over that range in every state (stability bench, table below).
+
+### Acquisition time
+
+A SAR ADC opens its sampling switch to convert and closes it again with the last sample still on its
+10 pF. The outputs must then pull that charge to the new channel's value before the hold. The
+acquisition bench (benches/acquisition.sp) keeps 1 pF on each output, the ADC's load while it converts,
+and switches a 10 pF capacitor back onto each output through 50 Ohm. The capacitors hold the outputs of
+channel 3 at negative full scale, and channel 4 at positive full scale has settled with 1 pF before they
+return. The acquisition time runs from the reconnection until the differential output stays within
+0.1% of the full-scale span of its final value.
+
+| Corner | Full-scale span | Acquisition time |
+|---|---|---|
+| tt | 2.014 V | 77.7 ns |
+| ss_cold | 2.330 V | 98.3 ns |
+| ss_hot | 1.657 V | 80.1 ns |
+| ff_hot | 1.684 V | 51.9 ns |
+
+At the reconnection the differential output first drops by 1.3 to 1.8 V as the charge is shared, then
+overshoots and settles. At dwell 14 the ADC holds 260 ns after the enable edge, so with the slowest
+corner it must reconnect no later than 161 ns after that edge, which is the eighth scan-clock edge
+(160 ns) at 50 MHz. A 100 Ohm switch gives 97.3 ns at ss_cold (`signoff sim benches/interface.toml acquisition --corner ss_cold --at rswitch=100`), so the switch matters little here. These times assume that the channel
+has settled before the capacitor returns. An ADC that reconnects during the two-cycle break instead lets
+the channel settle with 10 pF on its outputs, and the settling figures apply unchanged. The figures
+come from `make interface` (whole circuit with the extracted array, TIAs and bias generator).
+
+### VM as a reference for the front ends
+
+VM is the tap of an rppd divider of two 156 kOhm halves, decoupled by 5.4 pF in the bias generator and
+2.5 pF in each TIA. The front ends take their output common mode from it, so any current they draw moves
+VM through the divider's impedance. The vm_load bench (benches/vm_load.sp) drives a current into VM on
+the whole circuit with channel 3 on. It reads the impedance from an AC run, checked against the slope of
+a DC sweep, and finds the DC load at which the output common mode moves by 0.1% of VM or the gain by
+0.1%.
+
+| Corner | VM | Source impedance | Corner frequency | Load for 0.1% of VM, either way | Load for 0.1% of gain, into / out of VM |
+|---|---|---|---|---|---|
+| tt | 1.649 V | 76.7 kOhm | 192 kHz | 21.1 nA | 0.68 / 2.19 uA |
+| ss_cold | 1.499 V | 83.7 kOhm | 161 kHz | 17.4 nA | 0.28 / 0.31 uA |
+| ss_hot | 1.498 V | 85.2 kOhm | 158 kHz | 17.1 nA | 0.96 / 2.73 uA |
+| ff_hot | 1.799 V | 69.8 kOhm | 234 kHz | 25.5 nA | 1.42 / 1.60 uA |
+
+A DC load on VM moves the common mode of the inputs and the outputs with it, and at every corner the
+common mode reaches 0.1% long before the gain moves by 0.1%. A front end may therefore draw at most
+17 nA from VM, in either direction. A resistor from VM to a rail must be at least 100 MOhm, and a front
+end that needs more must buffer VM. These come from `make interface`.
+
+### Noise in a sample
+
+The ADC samples the outputs with its 10 pF connected, so each sample carries the output noise over the
+loop's whole bandwidth, not only over the signal band. The noise_wide bench (benches/noise_wide.sp) runs
+.noise of the whole circuit from 100 Hz to 1 GHz with channel 3 on and 10 pF on each output, integrates
+the differential output noise and refers it to the input through the gain at 1 kHz. Less than 1% of the
+noise power lies above 316 MHz.
+
+| Corner | 100 Hz to 10 kHz | White floor at 1 MHz | Noise bandwidth | 100 Hz to 1 GHz |
+|---|---|---|---|---|
+| tt | 10.5 uVrms | 27.8 nV/sqrt(Hz) | 26.6 MHz | 143 uVrms |
+| ss_cold | 9.7 uVrms | 24.7 nV/sqrt(Hz) | 22.3 MHz | 117 uVrms |
+| ss_hot | 13.0 uVrms | 38.1 nV/sqrt(Hz) | 23.3 MHz | 184 uVrms |
+| ff_hot | 11.7 uVrms | 31.9 nV/sqrt(Hz) | 32.2 MHz | 181 uVrms |
+
+The channel model folds its white floor (26.8 nV/sqrt(Hz) at tt) over the bandwidth 1/(4 tau) of
+18.1 MHz and puts 114 uVrms into every sample. The floors agree within 4%, but the circuit's noise
+bandwidth is 47% wider, because the output spectrum has a shoulder from about 40 to 150 MHz that one
+pole does not have. The model therefore reads the noise of a sample about 20% low at tt.
+
+The table gives what each figure means behind an ideal ADC with the 400 mV input span, where the LSB is
+97.7 uV at 12 bits and 6.10 uV at 16 bits. The effective bits are log2(400 mV / sqrt(12 sigma^2 +
+LSB^2)), the mux noise added to the quantization noise.
+
+| Noise | uVrms | 12-bit LSB rms | 12-bit effective bits | 16-bit LSB rms | 16-bit effective bits |
+|---|---|---|---|---|---|
+| 100 Hz to 10 kHz, tt (.noise) | 10.5 | 0.11 | 11.9 | 1.7 | 13.4 |
+| in a sample, model, tt | 114 | 1.17 | 9.9 | 18.7 | 10.0 |
+| in a sample, 100 Hz to 1 GHz, tt (.noise) | 143 | 1.47 | 9.6 | 23.5 | 9.7 |
+| in a sample, 100 Hz to 1 GHz, ss_hot (.noise) | 184 | 1.88 | 9.3 | 30.1 | 9.3 |
+
+One sample from the mux is good for about 9.6 bits at tt and 9.3 at the worst corner, whatever the
+ADC's resolution. A 12-bit ADC sees about 1.5 LSB rms in every sample, and a 16-bit ADC resolves the
+mux's noise at 23 to 30 LSB rms. The in-band figure is what is left after digital filtering to 10 kHz,
+and only in part. Each channel is sampled at 390.6 kS/s, so the wide-band noise folds into a 195 kHz
+band, and a 10 kHz filter still passes about 32 uVrms of it at tt (143 uVrms times the square root of
+10/195, a calculation, not a run) on top of the 1/f part. The figures come from `make interface` and,
+for the model, from the model bench at tt.
 
 ## Power-down
 

@@ -428,3 +428,10 @@ constant of about 1.7 us at ss_hot (the gates of eighteen 160/8 um tails on a 10
 outputs' common mode follows it, because a tail current error flows through Rf. Two runs ending 3 us
 apart then read 11.9 and 12.2 us. The post now takes each line's final value from an exponential through its last
 three microseconds, and runs of 22 and 25 us agree within 10 ns (12.525 and 12.517 us at ss_hot).
+
+## Power-down bench step
+
+A 20 ns step limit halved the power-down bench's run time, and it passed at the four locked corners, but
+at ff_wcs_cold and sf_cold ngspice stopped with the timestep too small at IBIAS (once during the VDD ramp
+and once 0.47 us after PD fell). A 1 pF capacitor and 1 GOhm on the pin did not help. With 10 ns the
+bench runs at every locked corner and every crossing, in about 60 CPU-seconds a corner.

@@ -18,84 +18,84 @@ settle between channels.
 
 | Channel | Tone (Hz) | Amplitude (mV) | Model G (V/V) | Gain from the scan (V/V) | SNDR with noise (dB) | Worst spur (dBc) | Crosstalk from the other seven (dB) | Gain shift from VL and VH (ppm) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 11.000 | 190 | 5.04334 | 5.03055 | 58.5 | -61.8 | -162.7 | -99 |
-| 1 | 53.000 | 170 | 5.04334 | 5.03304 | 58.8 | -63.7 | -162.8 | -90 |
-| 2 | 101.000 | 150 | 5.04334 | 5.03525 | 58.4 | -65.9 | -162.8 | -84 |
-| 3 | 211.000 | 130 | 5.04334 | 5.03718 | 57.7 | -68.4 | -162.7 | -80 |
-| 4 | 503.000 | 110 | 5.04334 | 5.03878 | 56.5 | -71.3 | -162.7 | -87 |
-| 5 | 1009.000 | 90 | 5.04334 | 5.04020 | 54.8 | -74.8 | -162.7 | -76 |
-| 6 | 2003.000 | 70 | 5.04334 | 5.04136 | 52.7 | -79.1 | -162.7 | -61 |
-| 7 | 4007.000 | 50 | 5.04334 | 5.04261 | 49.7 | -85.0 | -162.7 | 25 |
+| 0 | 11.000 | 190 | 5.05217 | 5.03958 | 58.6 | -61.9 | -163.2 | -93 |
+| 1 | 53.000 | 170 | 5.05217 | 5.04205 | 58.8 | -63.9 | -163.3 | -83 |
+| 2 | 101.000 | 150 | 5.05217 | 5.04422 | 58.4 | -66.0 | -163.3 | -77 |
+| 3 | 211.000 | 130 | 5.05217 | 5.04613 | 57.7 | -68.5 | -163.3 | -73 |
+| 4 | 503.000 | 110 | 5.05217 | 5.04771 | 56.5 | -71.4 | -163.3 | -79 |
+| 5 | 1009.000 | 90 | 5.05217 | 5.04910 | 54.8 | -74.9 | -163.2 | -69 |
+| 6 | 2003.000 | 70 | 5.05217 | 5.05025 | 52.6 | -79.3 | -163.2 | -55 |
+| 7 | 4007.000 | 50 | 5.05217 | 5.05148 | 49.7 | -85.1 | -163.2 | 30 |
 
 Bias lines of the model:
 
 | Line | tau (ns) | Gain per volt on the line (1/V) | Kick of the first channel (uV) | Kick of the change into channel 0 to 7 (uV) |
 |---|---|---|---|---|
-| VL | 521 | 0.594 | 247 | -127, 60, 78, 74, 56, 92, 117, 334 |
-| VH | 1538 | -0.627 | -5 | 56, 39, 52, 46, 51, 47, 49, 48 |
+| VL | 514 | 0.590 | 247 | -123, 65, 82, 79, 60, 96, 121, 338 |
+| VH | 1518 | -0.623 | -5 | 56, 38, 51, 45, 50, 46, 48, 47 |
 
 ## Model against the transistor-level scan at tt
 
-The transistor-level scan is build/long_scan/frames/spec/scan_frames/tt/scan_frames.txt, the whole circuit with the extracted array and TIAs, and the model's parameters come from build/long_scan/model/spec/model/tt/model_parameters.json. Both run 3 frames from idle with the inputs of benches/scan.sp at dwell 14. The circuit's samples move by up to 169 uV from the first frame to the last. The model with one pole alone is off by up to 104 uV, and 116.5 uV is left beyond its best gain ratio (13.8 ppm). With the bias lines it is off by up to 24 uV, mostly the static fit's gain ratio of -22.5 ppm, and 3.7 uV is left beyond it. The line columns give the deviation from idle of the circuit and of the model at each hold.
+The transistor-level scan is build/long_scan/frames/spec/scan_frames/tt/scan_frames.txt, the whole circuit with the extracted array and TIAs, and the model's parameters come from build/long_scan/model/spec/model/tt/model_parameters.json. Both run 3 frames from idle with the inputs of benches/scan.sp at dwell 14. The circuit's samples move by up to 163 uV from the first frame to the last. The model with one pole alone is off by up to 103 uV, and 112.3 uV is left beyond its best gain ratio (10.4 ppm). With the bias lines it is off by up to 23 uV, mostly the static fit's gain ratio of -21.5 ppm, and 4.4 uV is left beyond it. The line columns give the deviation from idle of the circuit and of the model at each hold.
 
 | Sample | Channel | Input (mV) | Circuit (mV) | One pole - circuit (uV) | With lines - circuit (uV) | VL circuit / model (uV) | VH circuit / model (uV) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0 | -175 | -880.256 | 104.4 | 23.5 | 150 / 150 | -4 / -4 |
-| 1 | 1 | 175 | 880.219 | -67.6 | -22.0 | 119 / 118 | 29 / 29 |
-| 2 | 2 | -125 | -629.559 | 28.4 | 13.3 | 113 / 111 | 68 / 67 |
-| 3 | 3 | 125 | 629.546 | -15.7 | -13.2 | 107 / 105 | 93 / 94 |
-| 4 | 4 | -75 | -378.061 | 2.0 | 9.6 | 93 / 91 | 117 / 119 |
-| 5 | 5 | 75 | 378.060 | -1.3 | -9.9 | 107 / 105 | 134 / 136 |
-| 6 | 6 | -25 | -126.078 | 1.6 | 4.0 | 129 / 128 | 149 / 151 |
-| 7 | 7 | 25 | 126.088 | -11.9 | -4.5 | 273 / 272 | 160 / 164 |
-| 8 | 0 | -175 | -880.106 | -45.0 | 18.2 | 72 / 70 | 177 / 181 |
-| 9 | 1 | 175 | 880.110 | 41.6 | -18.5 | 77 / 74 | 176 / 179 |
-| 10 | 2 | -125 | -629.502 | -29.2 | 12.7 | 90 / 88 | 186 / 189 |
-| 11 | 3 | 125 | 629.502 | 28.5 | -12.9 | 95 / 93 | 189 / 193 |
-| 12 | 4 | -75 | -378.040 | -18.6 | 9.7 | 86 / 84 | 196 / 199 |
-| 13 | 5 | 75 | 378.044 | 15.0 | -9.9 | 103 / 101 | 197 / 201 |
-| 14 | 6 | -25 | -126.074 | -2.6 | 4.1 | 128 / 126 | 200 / 204 |
-| 15 | 7 | 25 | 126.085 | -8.5 | -4.6 | 272 / 271 | 202 / 207 |
-| 16 | 0 | -175 | -880.087 | -64.5 | 18.4 | 71 / 69 | 211 / 216 |
-| 17 | 1 | 175 | 880.094 | 57.3 | -18.6 | 76 / 74 | 203 / 208 |
-| 18 | 2 | -125 | -629.493 | -38.0 | 13.0 | 90 / 88 | 208 / 212 |
-| 19 | 3 | 125 | 629.495 | 35.5 | -13.3 | 95 / 93 | 207 / 211 |
-| 20 | 4 | -75 | -378.037 | -21.9 | 10.0 | 86 / 84 | 210 / 214 |
-| 21 | 5 | 75 | 378.041 | 17.7 | -10.2 | 103 / 101 | 209 / 214 |
-| 22 | 6 | -25 | -126.073 | -3.3 | 4.2 | 128 / 126 | 210 / 214 |
-| 23 | 7 | 25 | 126.084 | -7.9 | -4.6 | 272 / 271 | 210 / 215 |
+| 0 | 0 | -175 | -881.834 | 103.1 | 23.3 | 149 / 149 | -4 / -4 |
+| 1 | 1 | 175 | 881.798 | -67.9 | -21.5 | 120 / 119 | 29 / 28 |
+| 2 | 2 | -125 | -630.676 | 29.4 | 13.0 | 115 / 114 | 66 / 66 |
+| 3 | 3 | 125 | 630.664 | -17.2 | -12.7 | 110 / 109 | 91 / 91 |
+| 4 | 4 | -75 | -378.727 | 3.1 | 9.3 | 96 / 95 | 116 / 116 |
+| 5 | 5 | 75 | 378.727 | -2.6 | -9.6 | 111 / 109 | 131 / 133 |
+| 6 | 6 | -25 | -126.299 | 2.1 | 4.0 | 133 / 131 | 146 / 148 |
+| 7 | 7 | 25 | 126.310 | -12.4 | -4.5 | 276 / 274 | 157 / 160 |
+| 8 | 0 | -175 | -881.689 | -41.3 | 17.5 | 75 / 73 | 174 / 177 |
+| 9 | 1 | 175 | 881.693 | 37.8 | -17.3 | 80 / 79 | 172 / 175 |
+| 10 | 2 | -125 | -630.621 | -26.3 | 11.9 | 94 / 92 | 182 / 184 |
+| 11 | 3 | 125 | 630.621 | 25.7 | -11.9 | 99 / 97 | 185 / 187 |
+| 12 | 4 | -75 | -378.707 | -16.7 | 9.2 | 90 / 88 | 192 / 194 |
+| 13 | 5 | 75 | 378.711 | 13.0 | -9.6 | 107 / 105 | 193 / 196 |
+| 14 | 6 | -25 | -126.295 | -2.0 | 4.0 | 131 / 129 | 196 / 199 |
+| 15 | 7 | 25 | 126.306 | -9.1 | -4.5 | 276 / 273 | 198 / 201 |
+| 16 | 0 | -175 | -881.670 | -60.0 | 17.4 | 75 / 73 | 206 / 210 |
+| 17 | 1 | 175 | 881.678 | 52.8 | -17.4 | 80 / 78 | 199 / 202 |
+| 18 | 2 | -125 | -630.612 | -34.9 | 12.0 | 94 / 92 | 204 / 206 |
+| 19 | 3 | 125 | 630.614 | 32.5 | -12.0 | 99 / 97 | 203 / 205 |
+| 20 | 4 | -75 | -378.704 | -20.0 | 9.3 | 90 / 88 | 206 / 208 |
+| 21 | 5 | 75 | 378.708 | 15.8 | -9.6 | 107 / 105 | 205 / 207 |
+| 22 | 6 | -25 | -126.295 | -2.7 | 4.0 | 131 / 129 | 206 / 208 |
+| 23 | 7 | 25 | 126.306 | -8.5 | -4.5 | 275 / 273 | 205 / 209 |
 
 ## Model against the transistor-level scan at ss_cold
 
-The transistor-level scan is build/long_scan/frames/spec/scan_frames/ss_cold/scan_frames.txt, the whole circuit with the extracted array and TIAs, and the model's parameters come from build/long_scan/model/spec/model/ss_cold/model_parameters.json. Both run 3 frames from idle with the inputs of benches/scan.sp at dwell 14. The circuit's samples move by up to 173 uV from the first frame to the last. The model with one pole alone is off by up to 185 uV, and 119.6 uV is left beyond its best gain ratio (-64.4 ppm). With the bias lines it is off by up to 87 uV, mostly the static fit's gain ratio of -71.2 ppm, and 14.5 uV is left beyond it. The line columns give the deviation from idle of the circuit and of the model at each hold.
+The transistor-level scan is build/long_scan/frames/spec/scan_frames/ss_cold/scan_frames.txt, the whole circuit with the extracted array and TIAs, and the model's parameters come from build/long_scan/model/spec/model/ss_cold/model_parameters.json. Both run 3 frames from idle with the inputs of benches/scan.sp at dwell 14. The circuit's samples move by up to 167 uV from the first frame to the last. The model with one pole alone is off by up to 183 uV, and 114.7 uV is left beyond its best gain ratio (-67.0 ppm). With the bias lines it is off by up to 86 uV, mostly the static fit's gain ratio of -69.8 ppm, and 14.6 uV is left beyond it. The line columns give the deviation from idle of the circuit and of the model at each hold.
 
 | Sample | Channel | Input (mV) | Circuit (mV) | One pole - circuit (uV) | With lines - circuit (uV) | VL circuit / model (uV) | VH circuit / model (uV) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0 | -175 | -1018.918 | 185.2 | 87.1 | 134 / 133 | -8 / -8 |
-| 1 | 1 | 175 | 1018.876 | -143.2 | -81.7 | 105 / 103 | 16 / 16 |
-| 2 | 2 | -125 | -728.860 | 82.1 | 54.7 | 99 / 97 | 45 / 44 |
-| 3 | 3 | 125 | 728.847 | -69.3 | -52.8 | 94 / 92 | 63 / 62 |
-| 4 | 4 | -75 | -437.745 | 34.2 | 33.3 | 81 / 79 | 81 / 80 |
-| 5 | 5 | 75 | 437.746 | -34.7 | -33.2 | 94 / 92 | 92 / 91 |
-| 6 | 6 | -25 | -145.991 | 13.5 | 12.1 | 113 / 112 | 102 / 102 |
-| 7 | 7 | 25 | 146.004 | -26.0 | -12.5 | 243 / 241 | 109 / 110 |
-| 8 | 0 | -175 | -1018.760 | 27.1 | 68.5 | 58 / 57 | 121 / 122 |
-| 9 | 1 | 175 | 1018.766 | -33.6 | -68.1 | 65 / 64 | 119 / 119 |
-| 10 | 2 | -125 | -728.804 | 26.8 | 48.5 | 78 / 76 | 126 / 126 |
-| 11 | 3 | 125 | 728.806 | -28.6 | -48.2 | 83 / 81 | 128 / 127 |
-| 12 | 4 | -75 | -437.727 | 16.1 | 31.5 | 75 / 73 | 132 / 131 |
-| 13 | 5 | 75 | 437.732 | -20.8 | -31.9 | 91 / 89 | 132 / 132 |
-| 14 | 6 | -25 | -145.988 | 10.0 | 11.8 | 112 / 110 | 134 / 135 |
-| 15 | 7 | 25 | 146.001 | -23.2 | -12.2 | 242 / 240 | 135 / 136 |
-| 16 | 0 | -175 | -1018.744 | 11.8 | 67.1 | 58 / 56 | 141 / 143 |
-| 17 | 1 | 175 | 1018.754 | -21.6 | -67.0 | 65 / 63 | 135 / 135 |
-| 18 | 2 | -125 | -728.798 | 20.2 | 48.1 | 78 / 76 | 139 / 139 |
-| 19 | 3 | 125 | 728.801 | -23.4 | -47.9 | 83 / 81 | 138 / 137 |
-| 20 | 4 | -75 | -437.725 | 13.6 | 31.4 | 75 / 73 | 140 / 140 |
-| 21 | 5 | 75 | 437.730 | -18.9 | -31.8 | 91 / 89 | 139 / 139 |
-| 22 | 6 | -25 | -145.987 | 9.5 | 11.8 | 112 / 110 | 139 / 140 |
-| 23 | 7 | 25 | 146.001 | -22.8 | -12.2 | 242 / 240 | 139 / 140 |
+| 0 | 0 | -175 | -1020.543 | 183.0 | 85.9 | 133 / 133 | -8 / -8 |
+| 1 | 1 | 175 | 1020.503 | -143.2 | -80.5 | 106 / 105 | 16 / 15 |
+| 2 | 2 | -125 | -730.008 | 83.0 | 53.7 | 101 / 99 | 44 / 42 |
+| 3 | 3 | 125 | 729.996 | -70.8 | -51.9 | 97 / 95 | 61 / 59 |
+| 4 | 4 | -75 | -438.429 | 35.5 | 32.9 | 84 / 82 | 79 / 77 |
+| 5 | 5 | 75 | 438.430 | -36.1 | -32.8 | 97 / 95 | 89 / 88 |
+| 6 | 6 | -25 | -146.218 | 14.0 | 12.0 | 116 / 115 | 99 / 99 |
+| 7 | 7 | 25 | 146.231 | -26.5 | -12.4 | 245 / 244 | 106 / 106 |
+| 8 | 0 | -175 | -1020.390 | 30.4 | 66.8 | 62 / 60 | 118 / 118 |
+| 9 | 1 | 175 | 1020.397 | -37.2 | -66.7 | 69 / 67 | 115 / 115 |
+| 10 | 2 | -125 | -729.954 | 29.5 | 47.4 | 81 / 80 | 123 / 122 |
+| 11 | 3 | 125 | 729.956 | -31.4 | -47.3 | 86 / 85 | 124 / 123 |
+| 12 | 4 | -75 | -438.412 | 18.0 | 31.2 | 79 / 77 | 128 / 127 |
+| 13 | 5 | 75 | 438.416 | -22.7 | -31.5 | 94 / 92 | 128 / 128 |
+| 14 | 6 | -25 | -146.215 | 10.6 | 11.7 | 115 / 113 | 131 / 130 |
+| 15 | 7 | 25 | 146.228 | -23.8 | -12.2 | 245 / 243 | 131 / 131 |
+| 16 | 0 | -175 | -1020.376 | 15.8 | 65.5 | 61 / 60 | 138 / 138 |
+| 17 | 1 | 175 | 1020.385 | -25.7 | -65.8 | 69 / 67 | 131 / 131 |
+| 18 | 2 | -125 | -729.948 | 23.2 | 47.0 | 81 / 80 | 135 / 134 |
+| 19 | 3 | 125 | 729.951 | -26.4 | -47.0 | 86 / 85 | 134 / 133 |
+| 20 | 4 | -75 | -438.409 | 15.6 | 31.0 | 78 / 77 | 136 / 135 |
+| 21 | 5 | 75 | 438.415 | -20.9 | -31.4 | 94 / 92 | 134 / 134 |
+| 22 | 6 | -25 | -146.214 | 10.2 | 11.7 | 115 / 113 | 135 / 135 |
+| 23 | 7 | 25 | 146.228 | -23.4 | -12.2 | 245 / 243 | 135 / 135 |
 
 ## Channel 0 alone
 
-Two transistor-level scans at dwell 14 hold channel 0 at +175 mV and at -175 mV with the other channels at zero (build/long_scan/lone/spec/scan_lone/tt_lone_0.175/scan_frames.txt and build/long_scan/lone/spec/scan_lone/tt_lone_-0.175/scan_frames.txt). The part of the other channels' samples that follows channel 0's sign is 0.24 nV at most, -191 dB below channel 0's output, so the bias lines carry no measurable signal from one channel to the next, and the model's line state does not follow the signal either.
+Two transistor-level scans at dwell 14 hold channel 0 at +175 mV and at -175 mV with the other channels at zero (build/long_scan/lone/spec/scan_lone/tt_lone_0.175/scan_frames.txt and build/long_scan/lone/spec/scan_lone/tt_lone_-0.175/scan_frames.txt). The part of the other channels' samples that follows channel 0's sign is 0.29 nV at most, -190 dB below channel 0's output, so the bias lines carry no measurable signal from one channel to the next, and the model's line state does not follow the signal either.
