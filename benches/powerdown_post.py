@@ -17,6 +17,7 @@ LINES = ("vl", "vh", "vm", "outp", "outn")
 LINE_BAND = 0.01
 STEP_BAND = 0.001
 TAIL_STEP = 1e-6
+STILL = 1e-5
 
 
 def average(t, y, window):
@@ -33,8 +34,10 @@ def final_value(t, v):
     """
     v1, v2, v3 = np.interp([t[-1] - 2 * TAIL_STEP, t[-1] - TAIL_STEP, t[-1]], t, v)
     d1, d2 = v2 - v1, v3 - v2
-    if d1 == d2 or d2 / d1 <= 0 or abs(d2 / d1) >= 0.9:
+    if abs(d2) <= STILL * abs(v3) or d2 / d1 <= 0:
         return float(v3)
+    if d2 / d1 >= 0.9:
+        raise measure.MeasureError("a line still creeps at the end of the run, too slowly to extrapolate")
     return float(v3 - d2 ** 2 / (d2 - d1))
 
 
@@ -51,8 +54,11 @@ def last_exit(t, v, start, band_fraction):
     return float(t[last + 1] - start)
 
 
-def main():
-    data = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "powerdown.txt"))
+def main(argv):
+    """argv: the deck's table, then the channels that the deck itself enables before PD falls."""
+    table = argv[0] if argv else "powerdown.txt"
+    driven = {int(index) for index in argv[1:]}
+    data = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], table))
     t = data["time"]
     if t[-1] < RUN_END * 0.999:
         raise measure.MeasureError("the run stopped early")
@@ -65,7 +71,7 @@ def main():
         raise measure.MeasureError("the level-shifted PD is not high in power-down")
 
     before = t < PD_FALL
-    high = sum(int(np.max(data[f"en{index}"][before]) > 0.5 * vdd) for index in range(8))
+    high = sum(int(np.max(data[f"en{index}"][before]) > 0.5 * vdd) for index in range(8) if index not in driven)
     at_rest = np.argmin(np.abs(t - STANDBY_BIAS[1]))
 
     # wake-up: every line within 1% of its final value, the output step within 0.1%
@@ -89,4 +95,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

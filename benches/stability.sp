@@ -51,6 +51,11 @@ iproben 0 fbn dc 0 ac 0
 cloadn outn 0 {cload}
 
 * The enable level and the load reach the control section as vectors, without an operating point.
+* With the bias generator extracted, gmin and source stepping both failed at tt and the run fell back
+* to ngspice's transient start, which stopped with VH 3.8 mV short of its DC value. A 100 TOhm shunt
+* from every node to ground lets dynamic gmin stepping converge on the DC point.
+.options rshunt=1e14
+
 .csparam vdd_level = {vdd}
 .csparam tracking_load = {cload}
 

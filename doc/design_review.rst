@@ -431,6 +431,44 @@ The extracted TIAs settle 1.5 to 4.6 ns later and keep 2 to 5 degrees more phase
 20 pF. We have not traced either shift to one node. The schematic was the more pessimistic of the two
 for the loop, and settling keeps more than 130 ns to its 250 ns limit at every corner.
 
+Power-down and the bias generator drawn
+---------------------------------------
+
+**Power-down.** PD reaches the analog rail through a ninth amux_level, the same cell as the enables'.
+A variant that wakes with its output high, so that the mux stays off until VDDD is up, was weighed and
+not taken: with the plain cell the analog part starts with VDD as before, the start-up row keeps its
+meaning, and PD never has to hold the mux off at power-up. In the bias generator a pass switch ties the
+gate line of the NMOS copies to the reference diode, and PD opens it and grounds the line, so a bench
+current that the system leaves on flows through the diode alone. Every line is pulled to its off rail,
+the top of the VM divider is opened and VM is grounded. Each TIA gets an NMOS that grounds OUT, and the
+idle set's enable NOR a ninth input on PD. The array, the TIA and the bias generator were drawn again
+with these devices, and all three pass DRC and LVS.
+
+The first cut pulled the lines only, and read 91 uA in standby at tt. The idle set's NOR takes its
+pull-up from VH, so with VH at VDD its output floated and both inverters after it conducted (design
+failure "The idle set in power-down"). VM falling through half the divider alone left the idle set's
+followers drawing from VDD for microseconds after PD (design failure "VM's slow fall in power-down").
+With both repaired the standby current is 2.8 nA at tt and 0.12 uA at ff_hot, and 0.098 uA at worst
+over the crossings (ff_bcs_hot_lv), against 1 uA.
+
+The wake-up is set by VH. Its 10 uA branch must slew the gates of eighteen PMOS tails by about 1 V, and
+the line then settles with a time constant near 1.7 us, which the outputs' common mode follows because
+any difference between the NMOS and PMOS tail currents flows through Rf. The powerdown bench reads
+11.4 us at tt and 12.5 us at ss_hot, and 10.8 to 12.2 us over the crossings, against 20 us. Its post
+takes each line's end from an exponential through the last three microseconds of the run, because the
+lines still creep when it stops (design failure "Wake-up read against a line that still moved"). A
+channel that was overloaded at 0.8 V when PD rose, and stays enabled through the sleep, is covered by
+benches/powerdown_cycle.sp, outside CI.
+
+**The bias generator drawn.** layout/amux_bias.py draws the reference mirror in unit fingers, A B C D E D
+C B A between dummies, the PMOS diodes and their copies the same way, the wide-swing replicas between
+dummies, the divider as two interleaved halves of six straight rppd strips each, with a dummy strip at
+each end, and the five decoupling caps as cap_cmim. The extraction keeps the segments, whose contact
+heads add 0.46% to each half alike, so VM does not move. bias_startup, on the extracted bias generator
+alone with its lines loaded by the gates of every block they feed, reads 6.9 to 8.0 us over the locked
+corners (ss_hot worst) and 7.4 us at worst over the crossings, against 20 us. A planted fault that draws
+the VL cascode's gates on VL is caught by LVS.
+
 Changes to the architecture
 ---------------------------
 
@@ -607,6 +645,16 @@ whole-circuit stability and linearity benches, and met every row at every crossi
 8 cores): stability 78.7, 85.0 and 69.5 degrees with 10, 1 and 20 pF at worst (ff_bcs_hot_lv),
 tia_phase_margin 77.1 and tia_load_margin 71.0 degrees (ff_bcs_hot_lv), tia_step 117.1 ns (ss_cold),
 548.1 uA of TIA current, gain 3.81 to 6.59 V/V and nonlinearity 0.104% FS at worst (ff_wcs_cold).
+
+With the bias generator drawn and power-down in, `make crossings` simulates the extracted bias generator
+too, and runs the power-down and bias start-up benches as well. It met every row at every crossing
+(JOBS=4, beside other runs): stability 78.6, 85.0 and 69.4 degrees with 10, 1 and 20 pF at worst
+(ff_bcs_hot_lv), tia_phase_margin 77.1 and tia_load_margin 71.0 degrees (ff_bcs_hot_lv), tia_step
+117.1 ns (ss_cold), 548.1 uA of TIA current, nonlinearity 0.102% FS at worst (ff_wcs_cold), bias_startup
+7.4 us (ss_cold), standby current 0.098 uA (ff_bcs_hot_lv) and wake-up 12.2 us (ff_bcs_hot_lv), with no
+enable seen high. The first run of the power-down bench there stopped at four crossings with the
+timestep too small, and the figures above come from the bench with a 10 ns step limit, run again at
+every crossing on its own (design failure "Power-down bench step").
 
 Model, flow and run times
 -------------------------

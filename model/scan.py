@@ -334,7 +334,7 @@ def main(argv=None):
             "",
             f"## Model against the transistor-level scan at {frame_corner}",
             "",
-            f"The transistor-level scan is {waveform}, the whole circuit with the extracted array and TIAs, "
+            f"The transistor-level scan is {waveform}, the whole circuit with the array, the TIAs and the bias generator extracted, "
             f"and the model's parameters come from {parameters}. Both run {len(rows) // CHANNELS} frames from "
             f"idle with the inputs of benches/scan.sp at dwell {timing.dwell}. The circuit's samples move by up "
             f"to {worst['drift'] * 1e6:.0f} uV from the first frame to the last. The model with one pole alone "

@@ -543,3 +543,63 @@ def test_noise_wide_post_transient_start(tmp_path):
     log = (tmp_path / "run.log").read_text()
     (tmp_path / "run.log").write_text("Note: Transient op started\n" + log)
     failed_post("noise_wide_post", tmp_path)
+
+
+# power-down
+
+def powerdown_table(tail=1.7e-6, enabled_early=()):
+    """A synthetic powerdown run: asleep until 8 us, then every line and the output rise with one pole."""
+    t = np.linspace(0, 22e-6, 4401)
+    awake = t >= 8e-6
+    rise = np.where(awake, 1 - np.exp(-(t - 8e-6) / tail), 0.0)
+    columns = {"time": t, "vl": 0.85 * rise, "vh": 3.3 - 0.96 * rise, "vht": 3.3 - 1.0 * rise,
+               "pdh": np.where(awake, 0.0, 3.3), "vm": 1.65 * rise, "outp": 2.15 * rise, "outn": 1.15 * rise,
+               "ibias": np.full_like(t, 0.88), "idd": np.where(awake, 1.24e-3, 3e-9), "iddd": np.full_like(t, 1e-11)}
+    for index in range(8):
+        columns[f"en{index}"] = np.where(awake if index in enabled_early or index == 0 else t < 0, 3.3, 0.0)
+        if index in enabled_early:
+            columns[f"en{index}"] = np.where(t > 4.2e-6, 3.3, 0.0)
+    return columns
+
+
+def test_powerdown_final_value_of_a_slow_tail():
+    post = load("powerdown_post")
+    t = np.linspace(0, 22e-6, 2201)
+    v = 2.0 + 0.3 * np.exp(-t / 1.7e-6)
+    assert post.final_value(t, v) == pytest.approx(2.0, abs=1e-6)
+    assert post.final_value(t, np.full_like(t, 1.5)) == 1.5
+
+
+def test_powerdown_post_known(tmp_path):
+    write_table(tmp_path / "powerdown.txt", powerdown_table())
+    result = run_post("powerdown_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["standby_ua"] == pytest.approx(0.00301, rel=1e-3)
+    # the output step settles to 0.1% after ln(1000) time constants, read against the extrapolated end
+    assert found["wakeup_us"] == pytest.approx(1.7 * math.log(1000), rel=0.01)
+    assert found["enables_high"] == 0
+
+
+def test_powerdown_post_counts_only_enables_the_deck_left_alone(tmp_path):
+    write_table(tmp_path / "powerdown_cycle.txt", powerdown_table(enabled_early=(0,)))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3")
+    script = os.path.join(ROOT, "benches", "powerdown_post.py")
+    counted = subprocess.run([sys.executable, script, "powerdown_cycle.txt"], env=environment,
+                             capture_output=True, text=True)
+    excluded = subprocess.run([sys.executable, script, "powerdown_cycle.txt", "0"], env=environment,
+                              capture_output=True, text=True)
+    assert figures(counted.stdout)["enables_high"] == 1
+    assert figures(excluded.stdout)["enables_high"] == 0
+
+
+def test_powerdown_post_awake_in_power_down(tmp_path):
+    columns = powerdown_table()
+    columns["pdh"] = np.zeros_like(columns["time"])
+    write_table(tmp_path / "powerdown.txt", columns)
+    failed_post("powerdown_post", tmp_path)
+
+
+def test_powerdown_post_still_moving_at_the_end(tmp_path):
+    write_table(tmp_path / "powerdown.txt", powerdown_table(tail=20e-6))
+    failed_post("powerdown_post", tmp_path)

@@ -435,3 +435,18 @@ A 20 ns step limit halved the power-down bench's run time, and it passed at the 
 at ff_wcs_cold and sf_cold ngspice stopped with the timestep too small at IBIAS (once during the VDD ramp
 and once 0.47 us after PD fell). A 1 pF capacitor and 1 GOhm on the pin did not help. With 10 ns the
 bench runs at every locked corner and every crossing, in about 60 CPU-seconds a corner.
+
+## Dummies in the extracted netlists
+
+With the bias generator extracted and power-down in, the clean-clone CI run took 40 minutes and its
+deck benches about 250 CPU-minutes, against 27 minutes and 181 before. Every whole-circuit bench ran
+25 to 60% longer, and the stability bench at tt fell back to ngspice's transient start 24 times. LVS drops
+shorted dummy transistors, but Magic's netlist keeps them, 196 in all (180 in the array), and one dummy
+in each cell carries the diffusion of a whole rail (up to 20 mm of perimeter). The crosstalk bench at tt
+took 113 s with the extracted cells, 98 s with the bias generator's dummies removed by hand and 85 s with
+every dummy removed (ngspice alone on copies of the CI run's folder, four at once). The dummies are now
+drawn as gate poly alone, tied to the rail, so they keep the gate's neighbours for the end fingers and
+extract as wiring. The same bench then took 76 s, and its figures moved by less than 2e-7 of the span.
+The transient start at tt came from the DC search, which the extraction also made harder, and the
+stability bench now sets .options rshunt=1e14, as the noise bench does. Its DC point then converges by
+gmin stepping in 8 s, with VH 3.8 mV from where the transient start had left it.
