@@ -450,3 +450,6 @@ extract as wiring. The same bench then took 76 s, and its figures moved by less 
 The transient start at tt came from the DC search, which the extraction also made harder, and the
 stability bench now sets .options rshunt=1e14, as the noise bench does. Its DC point then converges by
 gmin stepping in 8 s, with VH 3.8 mV from where the transient start had left it.
+With the dummies gone the next clean-clone run was stopped after 18 minutes, when its finished benches
+added up to about 198 CPU-minutes for the whole run. The mismatch bench then took the same shunt,
+which cut a DC sweep of two channels from 54 to 35 s with outputs equal to 2e-8 V.
