@@ -20,10 +20,6 @@ ven7 en7 0 0
 * with .noise must not use it.
 .options reltol=1e-6 vntol=1e-9 gmin=1e-15 klu
 
-* A 100 TOhm shunt from every node to ground shortens each DC search by about a third, and moves the
-* outputs by 2e-8 V (tt sample 1, channels 0 and 1, ngspice alone).
-.options rshunt=1e14
-
 * Under mismatch the DC point with a channel on was not always found from scratch, so the outputs,
 * VM and the bus start at mid-rail.
 .nodeset v(vm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xfix.xdut.iop)={vdd/2} v(xfix.xdut.ion)={vdd/2}

@@ -469,12 +469,13 @@ alone with its lines loaded by the gates of every block they feed, reads 6.9 to 
 corners (ss_hot worst) and 7.4 us at worst over the crossings, against 20 us. A planted fault that draws
 the VL cascode's gates on VL is caught by LVS.
 
-**Dummies and run time.** The first clean-clone CI run with all of this took 40 minutes, and its deck
-benches about 250 CPU-minutes. Magic's netlists kept 196 shorted dummy transistors, one of them in each
-cell with the diffusion of a whole rail, and without them the crosstalk bench ran about a quarter
-faster. Every dummy is now gate poly alone, tied to its rail, and the stability bench, whose DC search
+**Run time.** The clean-clone CI run with all of this took 40 minutes, and its deck benches about
+250 CPU-minutes, over the 30 minutes and 189 CPU-minutes that CI aims at. Magic's netlists keep 196
+shorted dummy transistors, and without them the crosstalk bench ran about a quarter faster, but drawing
+the dummies as gate poly alone broke the DC search of the model bench's array run, and that change was
+taken back (design failure "Dummies in the extracted netlists"). The stability bench, whose DC search
 had fallen back to ngspice's transient start at tt, sets a 100 TOhm shunt on every node as the noise
-bench does (design failure "Dummies in the extracted netlists").
+bench does.
 
 Changes to the architecture
 ---------------------------

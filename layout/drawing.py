@@ -221,16 +221,8 @@ class Mos:
         assert len(strips) == len(gates) + 1
         pcell = sheet.kit.cell("nmosHV" if kind == "n" else "pmosHV",
                                w=snap(width * len(gates)), l=length, ng=str(len(gates)))
+        sheet.place(pcell, x, y)
         layout = sheet.layout
-        if dummy:
-            # Only the gate poly of a dummy is drawn, tied to the rail. A whole dummy transistor, shorted,
-            # drops out of LVS but not out of the extracted netlist, and there the dummies slowed every
-            # whole-circuit run by about a quarter.
-            poly_layer = layout.layer(*LAYERS["poly"])
-            for shape in db.Region(pcell.begin_shapes_rec(poly_layer)).each_merged():
-                sheet.cell.shapes(poly_layer).insert(shape.moved(db.Vector(round(snap(x) / layout.dbu), round(snap(y) / layout.dbu))))
-        else:
-            sheet.place(pcell, x, y)
         metal = db.Region(pcell.begin_shapes_rec(layout.layer(*LAYERS["m1"])))
         poly = db.Region(pcell.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
         self.strip_x = sorted(x + box.center().x * layout.dbu for box in (p.bbox() for p in metal.each_merged()))

@@ -191,7 +191,7 @@ rises. Dwell 14 is the shortest that gives the 250 ns the settling row asks for 
 layout/amux_array.py draws the array with the kit's PCells and writes build/gds/amux_array.gds (never
 committed). The channels and the idle set sit in a row with dummy cells at both ends. Each pair of tails
 is interleaved ABBA and BAAB over its rows, the input pairs are A BB A (NMOS) and A BB AA BB A (PMOS), and
-every row ends in dummy gates. IOP and ION run the length of the row on Metal3 between two VSS lines,
+every row ends in shorted dummies. IOP and ION run the length of the row on Metal3 between two VSS lines,
 and VL, VH, VM and the eight enables run on Metal5. PD reaches only the idle set, where it drives a
 ninth pull-down of the enable NOR, and is labelled there on Metal4. The script reads the device sizes from the channel and
 idle netlists, so a change there reaches the layout and LVS.
@@ -200,7 +200,7 @@ idle netlists, so a change there reaches the layout and LVS.
 
 layout/amux_tia.py draws one TIA and writes build/gds/amux_tia.gds. The three layout scripts import the
 kit's PCells, the rule values, the caps and the rows of devices from layout/drawing.py. The NMOS row
-holds the power-down clamp, the output driver, the mirror load (ABBA) and the cascodes (A BB A), each group between dummy gates, and the
+holds the power-down clamp, the output driver, the mirror load (ABBA) and the cascodes (A BB A), each group between shorted dummies, and the
 input pair sits above it in a well of its own tied to the tail, interleaved A BB AA BB A with dummies.
 The PMOS output source, the tail and the cascode bias fill two rows in the VDD well, with a tie on each
 side. Cc sits left of the rows, and Rf (one rppd folded once), Cf and the VM capacitor to the
@@ -218,10 +218,7 @@ A B A B, between the VM and VL caps. The other three caps sit above the PMOS row
 
 ![amux_bias layout](doc/amux_bias_layout.png)
 
-Every dummy in the three cells is drawn as gate poly alone, tied to its rail, so the end fingers keep
-their poly neighbours and the extraction carries no shorted transistors, which slowed every
-whole-circuit run by about a quarter (doc/failures.md, section Dummies in the extracted netlists). The
-pictures were drawn by `make plots` from the GDS that `make gds` writes.
+The pictures were drawn by `make plots` from the GDS that `make gds` writes.
 
 ## What is still open
 

@@ -413,7 +413,7 @@ VM and VL below the NMOS row. The power-down switches sit in the rows beside the
 
 ![amux_bias layout](amux_bias_layout.png)
 
-Every dummy is drawn as gate poly alone, tied to its rail. DRC is clean and LVS matches for all three,
+DRC is clean and LVS matches for all three,
 and every whole-circuit bench simulates all three from their layouts. The level shifters are not drawn yet and are simulated from their schematics.
 
 ## Changes from the 0.35 um original

@@ -444,12 +444,15 @@ deck benches about 250 CPU-minutes, against 27 minutes and 181 before. Every who
 shorted dummy transistors, but Magic's netlist keeps them, 196 in all (180 in the array), and one dummy
 in each cell carries the diffusion of a whole rail (up to 20 mm of perimeter). The crosstalk bench at tt
 took 113 s with the extracted cells, 98 s with the bias generator's dummies removed by hand and 85 s with
-every dummy removed (ngspice alone on copies of the CI run's folder, four at once). The dummies are now
-drawn as gate poly alone, tied to the rail, so they keep the gate's neighbours for the end fingers and
-extract as wiring. The same bench then took 76 s, and its figures moved by less than 2e-7 of the span.
-The transient start at tt came from the DC search, which the extraction also made harder, and the
-stability bench now sets .options rshunt=1e14, as the noise bench does. Its DC point then converges by
-gmin stepping in 8 s, with VH 3.8 mV from where the transient start had left it.
-With the dummies gone the next clean-clone run was stopped after 18 minutes, when its finished benches
-added up to about 198 CPU-minutes for the whole run. The mismatch bench then took the same shunt,
-which cut a DC sweep of two channels from 54 to 35 s with outputs equal to 2e-8 V.
+every dummy removed (ngspice alone on copies of the CI run's folder, four at once). Drawn as gate poly
+alone, tied to the rail, the dummies extracted as wiring, DRC and LVS stayed clean, and the crosstalk
+bench took 76 s with its figures unchanged to 3e-9 of the span. A clean-clone run on that layout was
+stopped after 18 minutes, when its finished benches pointed to about 198 CPU-minutes. A 100 TOhm shunt
+on every node then cut a mismatch DC sweep from 54 to 35 s. But the model bench's run of the array
+alone no longer found its first operating point (gmin and source stepping failed, and the transient
+start ended in NaN after 7 minutes, with the shunt, with nodesets on the bias lines and with the
+default gmin alike), so the dummies went back to transistors and the mismatch bench kept its old
+options. What is left of it is the stability bench's shunt, with which its DC point at tt converges by
+gmin stepping in 20 s, with VH 3.8 mV from where the transient start had left it. CI stays over its 30
+minutes and its benches over their 189 CPU-minutes, and the cause of the array run's failure without
+the dummies was not found.
