@@ -458,7 +458,8 @@ any difference between the NMOS and PMOS tail currents flows through Rf. The pow
 takes each line's end from an exponential through the last three microseconds of the run, because the
 lines still creep when it stops (design failure "Wake-up read against a line that still moved"). A
 channel that was overloaded at 0.8 V when PD rose, and stays enabled through the sleep, is covered by
-benches/powerdown_cycle.sp, outside CI.
+benches/powerdown_cycle.sp, outside CI, which wakes in 11.44 us at tt and 12.52 us at ss_hot (the other
+corners were not run).
 
 **The bias generator drawn.** layout/amux_bias.py draws the reference mirror in unit fingers, A B C D E D
 C B A between dummies, the PMOS diodes and their copies the same way, the wide-swing replicas between
@@ -468,6 +469,12 @@ heads add 0.46% to each half alike, so VM does not move. bias_startup, on the ex
 alone with its lines loaded by the gates of every block they feed, reads 6.9 to 8.0 us over the locked
 corners (ss_hot worst) and 7.4 us at worst over the crossings, against 20 us. A planted fault that draws
 the VL cascode's gates on VL is caught by LVS.
+
+Against the CI run before these changes (bias generator on its schematic, no power-down), the start-up
+grew from 8.43 to 9.29 us at ss_hot and the supply current fell from 1.318 to 1.297 mA at tt, while
+settling, stability and noise moved by less than 0.4% at their worst corners (107.47 to 107.15 ns at
+ss_cold, 78.75 to 78.69 degrees at ff_hot, 12.96 uVrms at ss_hot in both). The gain mismatch reads
+0.125% against 0.141%, from the same seeds drawn over a netlist with more devices.
 
 **Run time.** The clean-clone CI run with all of this took 40 minutes, and its deck benches about
 250 CPU-minutes, over the 30 minutes and 189 CPU-minutes that CI aims at. Magic's netlists keep 196

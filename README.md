@@ -28,58 +28,63 @@ bus, so it draws no current.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-26 (`.ci/run`, which calls
-`signoff run` on signoff/amux_array.toml, signoff/amux_tia.toml and signoff/anode_mux.toml) at the corners tt (3.3 V, 27 C),
+Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/run`, which calls
+`signoff run` on signoff/amux_array.toml, signoff/amux_tia.toml, signoff/amux_bias.toml and signoff/anode_mux.toml) at the corners tt (3.3 V, 27 C),
 ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the worst corner is named.
-Every whole-circuit bench simulates the array and both TIAs as extracted from their layouts (devices
-and wiring capacitance, no wire resistance), with the bias generator and the level shifters on their
-schematics. array_nonlinearity is the array alone, extracted, and tia_stability one TIA alone,
-extracted.
+Every whole-circuit bench simulates the array, both TIAs and the bias generator as extracted from their
+layouts (devices and wiring capacitance, no wire resistance), with the level shifters on their
+schematics. array_nonlinearity is the array alone, extracted, tia_stability one TIA alone, extracted,
+and bias_startup the bias generator alone, extracted, with its lines loaded by the gates they feed.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | array_nonlinearity | 1% FS | 0.078% FS | ss_cold | met, extracted |
-| tia_stability | 60 deg | 77.2 deg | ff_hot | met, one TIA alone, extracted, 10 pF, light and heavy bus, zero and full-scale bus current |
+| tia_stability | 60 deg | 77.1 deg | ff_hot | met, one TIA alone, extracted, 10 pF, light and heavy bus, zero and full-scale bus current |
 | nonlinearity | 1% FS | 0.078% FS | ss_cold | met, extracted |
-| gain_mismatch, 16 samples | 1.5% | 0.141% | tt | met |
-| gain_mismatch_stretch | 0.5% | 0.141% | tt | met (stretch) |
-| offset, 16 samples | 4 mV | 1.58 mV | tt | met |
+| bias_startup | 20 us | 8.01 us | ss_hot | met, bias generator alone, extracted |
+| gain_mismatch, 16 samples | 1.5% | 0.125% | tt | met |
+| gain_mismatch_stretch | 0.5% | 0.125% | tt | met (stretch) |
+| offset, 16 samples | 4 mV | 1.62 mV | tt | met |
 | settling | 250 ns | 107 ns | ss_cold | met, extracted |
-| crosstalk | 0.1% FS | 0.000021% FS | ss_cold | met |
-| stability | 60 deg | 78.8 deg | ff_hot | met in every state in use (channel on at zero and full scale, every enable low), common and differential mode, 10 pF |
-| startup | 20 us | 8.43 us | ss_hot | met |
-| supply_current | 2 mA | 1.318 mA | tt | met |
+| crosstalk | 0.1% FS | 0.000020% FS | ss_cold | met |
+| stability | 60 deg | 78.7 deg | ff_hot | met in every state in use (channel on at zero and full scale, every enable low), common and differential mode, 10 pF |
+| startup | 20 us | 9.29 us | ss_hot | met |
+| supply_current | 2 mA | 1.297 mA | tt | met |
 | function_typical | 8 channels | 8 | tt | met |
 | function | 8 channels | 8 | every corner | met |
-| model_gain | 0.3% | 0.0003% | tt | met, model from block runs against the whole circuit (extracted) |
+| model_gain | 0.3% | 0.0016% | tt | met, model from block runs against the whole circuit (extracted) |
 | noise (stretch) | 10 uVrms | 12.96 uVrms | ss_hot | unmet (10.50 uVrms at tt, 9.68 at ss_cold), an estimate from .noise |
 | sequencer_bench | 0 failures | 0 | | met |
 | sequencer_reset | 0 unknown outputs | 0 | | met |
 | flow_routing | 0 violations | 0 | | met, stock ORFS flow |
 | slack_slow, slack_fast | 0 ns | 0.139 ns, 0.168 ns | slow, fast Liberty | met, hold of the run input, 5% derate |
 | enables_high (own row) | 0 | 0 | every corner | met |
+| standby_current (own row) | 1 uA | 0.122 uA | ff_hot | met, 2.8 nA at tt, PD high and the bench current off |
+| wakeup (own row) | 20 us | 12.5 us | ss_hot | met, from PD falling, with a channel enabled at that edge |
+| enables_high_powerdown (own row) | 0 | 0 | every corner | met, both rails ramped with PD high |
 | settling_after_idle (own row) | 250 ns | 115 ns | ss_cold | met |
-| restart_settling (own row) | 250 ns | 117 ns | ss_cold | met, stops of 20 ns to 2 us, an 80 ns stop after a channel overloaded for 2.2 us, and a 400 ns empty mask |
+| restart_settling (own row) | 250 ns | 116 ns | ss_cold | met, stops of 20 ns to 2 us, an 80 ns stop after a channel overloaded for 2.2 us, and a 400 ns empty mask |
 | settling_10mhz (own row) | 250 ns | 116 ns | ss_cold | met |
-| stability_light (own row) | 60 deg | 85.1 deg | ff_hot | met, 1 pF on each output |
+| stability_light (own row) | 60 deg | 85.0 deg | ff_hot | met, 1 pF on each output |
 | stability_heavy (own row) | 60 deg | 69.5 deg | ff_hot | met, 20 pF on each output |
-| overload_recovery (own row) | 250 ns | 102 ns | ss_cold | met |
-| overload_hold (own row) | 0.1% | 0.0029% | ss_cold | met, dwell 14 |
-| idle_current (own row) | 40 to 65 uA | 46.4 to 47.8 uA | | met |
+| overload_recovery (own row) | 250 ns | 101 ns | ss_cold | met |
+| overload_hold (own row) | 0.1% | 0.0031% | ss_cold | met, dwell 14 |
+| idle_current (own row) | 40 to 65 uA | 46.7 to 48.2 uA | | met |
 | tia_stability_well (own row) | 60 deg | 79.7 deg | tt | met, tia_stability with the input pair's well junction, which the extraction leaves out, added |
 
-DRC is clean and LVS matches for the array (233 devices, 31 ports) and for the TIA. Both planted layout
-and schematic faults of the array and the planted layout fault of the TIA are caught by LVS. The planted
-top-level fault, channel 3's inputs crossed where the top level wires the array, is caught by model_gain,
-and the planted logic fault by the sequencer bench. signoff/amux_array.toml, signoff/amux_tia.toml and
-signoff/anode_mux.toml all end in SIGNOFF PASS. The stretch noise row is missed, which does not fail a
-run, and stands in signoff/pending, which CI prints. The linearity bench reads a differential gain of
-5.03 V/V at tt. The gain follows the transfer gates and Rf over process and temperature (4.14 V/V at
-ss_hot, 5.83 V/V at ss_cold), and `make crossings` reads 6.59 V/V with the extracted array and TIAs at ff
-devices with wcs passives, -20 C and 3.0 V, where the output swing is widest. Every row of
-benches/blocks.toml, the whole-circuit stability rows among them, is met at every crossing there (9 min
-28 s on 8 cores). The supply current is 1,320 uA with every enable low and 1,273 uA with one channel on
-at tt (idle_supply bench).
+DRC is clean and LVS matches for the array (234 devices, 32 ports), the TIA and the bias generator.
+Both planted layout and schematic faults of the array and the planted layout faults of the TIA and the
+bias generator are caught by LVS. The planted top-level fault, channel 3's inputs crossed where the top
+level wires the array, is caught by model_gain, and the planted logic fault by the sequencer bench. All
+four configurations end in SIGNOFF PASS. The stretch noise row is missed, which does not fail a run,
+and stands in signoff/pending, which CI prints. The linearity bench reads a differential gain of 5.04
+V/V at tt. The gain follows the transfer gates and Rf over process and temperature (4.15 V/V at ss_hot,
+5.83 V/V at ss_cold), and `make crossings` reads 6.61 V/V with the extracted array, TIAs and bias
+generator at ff devices with wcs passives, -20 C and 3.0 V, where the output swing is widest. Every row
+of benches/blocks.toml, the whole-circuit stability and power-down rows among them, is met at every
+crossing there. The supply current is 1,299 uA with every enable low and 1,252 uA with one channel on at
+tt (idle_supply bench). With PD high and the bench current off it is 2.8 nA at tt and 0.12 uA at ff_hot,
+and the mux wakes in 12.5 us at worst (powerdown bench).
 
 ## Sign-off
 
@@ -122,27 +127,27 @@ A few targets stay outside CI because they are long or write committed files:
 | `make plots` | doc/amux_array_layout.png, doc/amux_tia_layout.png and doc/amux_bias_layout.png from the GDS |
 | `make gds`, `make rules` | the array's, the TIA's and the bias generator's GDS, and LU.b and the wide-metal spacing measured on each by layout/check_rules.py |
 
-Run times on this machine (8 cores): the last clean-clone CI run took 28 min 3 s, within the 30 minutes
-that CI aims at. Its signoff run of signoff/anode_mux.toml took 26 min 19 s for its benches and
-1 min 23 s for the planted faults. Its deck benches used 172.7 CPU-minutes, each run counted from its
-first to its last file in its folder (157 in the run before, whose breakdown shows the same count). The
-TIA's benches add 10.2 and the array's 0.7, so the deck benches of the three configurations used 183.6.
-The command benches add 13.8 more (the flow 9.9, the model's five decks 3.7 and the sequencer 0.2), which
-that count leaves out. With the extracted TIAs, the stability and settling runs take 11 to 36% longer
-than with the TIA's schematic (doc/failures.md, section TIA fingers and run time). The settling bench
-takes 46.1 of the CPU-minutes (9 to 19 minutes a corner, ss_cold longest), the 32 mismatch runs 44.6, the
-stability bench 24.7, the scan 15.2, the overload bench 14.5 and the supply bench 11.7 at tt. signoff
-starts the benches in the order of the rows that use them and those of the project's own rows last, so
-the restart cases run in the settling bench, which a locked row uses and which starts at once
-(doc/failures.md, section CI over its 30-minute aim). Two more clean-clone runs followed small changes to
-the layout scripts (same GDS) and to benches/tia_loop_well.py. Both printed the same figures. The last,
-on the final code, took 27 min 20 s, and its deck benches used 180.6 CPU-minutes.
+Run times on this machine (8 cores): the last clean-clone CI run, with an empty HOME, took 36 min 0 s,
+over the 30 minutes that CI aims at, and ended green with all four configurations in SIGNOFF PASS. Its
+deck benches used 239 CPU-minutes, each run counted from its first to its last file in its folder
+(222.4 in signoff/anode_mux.toml, 15.2 for the TIA, 0.8 for the array and 0.6 for the bias generator),
+over the 189 they aim at, and the command benches add 14.1 (the flow 11.8, the model 2.0 and the
+sequencer 0.3). The settling bench takes 64.9 of them, the 32 mismatch runs 47.4, the stability bench
+32.4, the scan 19.8, the overload bench 19.7, the supply bench 14.5 and the power-down bench 4.5. The
+run before the bias generator was drawn took 27 min 20 s and 180.6 deck-bench CPU-minutes. With the
+bias generator extracted every whole-circuit bench runs longer, and drawing the dummies as gate poly,
+which cut the crosstalk bench by a third, broke the model bench's array run and was taken back
+(doc/failures.md, section Dummies in the extracted netlists). signoff starts the benches in the order
+of the rows that use them and those of the project's own rows last.
 
 `make typical` runs every bench of signoff/anode_mux.toml at tt side by side, one ngspice thread each on
 as many cores as the machine has (JOBS=N sets it), and ends with one table of every row. On the CI run's
-clean clone with an empty HOME, right after that run, it ran all 15 benches at tt in 11 min 34 s (79
-CPU-minutes, the machine otherwise idle), met every binding row and ended with status 0. The stretch
-noise row missed there, which does not stop it. The longest bench at tt is the supply bench.
+clean clone with an empty HOME, on the tree before the bias generator was drawn, it ran all 15 benches
+at tt in 11 min 34 s (79 CPU-minutes, the machine otherwise idle). On the current circuits it ran all 16
+with JOBS=3 beside other runs and met every binding row at tt, and its exit status was 1 only because one
+mismatch sample lost its DC point, which the bus nodesets of benches/mismatch.sp have since fixed (the
+32 mismatch runs of the last CI run all converged). The stretch noise row misses there, which does not
+stop it.
 
 ## Blocks
 
@@ -227,6 +232,9 @@ prints, with its best figures: the stretch noise row is above 10 uVrms at three 
 Magic extracts no well junction, so the extracted TIAs lack the junction of the input pair's well, which
 sits on the tail. That gap stands in signoff/pending as a tool row, and the own row tia_stability_well
 adds the junction at tt in its place. The array, the TIAs and the bias generator are drawn and simulated
-from their layouts. The level shifters are not drawn and are simulated from their schematics.
+from their layouts. The level shifters are not drawn and are simulated from their schematics. CI
+takes 36 minutes and its deck benches 239 CPU-minutes, over the 30 minutes and 189 CPU-minutes it aims
+at, since the bias generator is simulated from its layout (doc/failures.md, section Dummies in the
+extracted netlists).
 doc/design_review.rst holds the review findings and the cases that cover them, and doc/failures.md the
 design failures met so far.

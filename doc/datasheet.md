@@ -107,7 +107,7 @@ OpenSTA on its extracted parasitics reads a worst slack of 0.139 ns at the slow 
 ## Electrical characteristics
 
 Unless stated otherwise, the figures come from the clean-clone CI run of 2026-12-26, which runs every
-bench of signoff/anode_mux.toml and signoff/amux_tia.toml at the four locked corners: tt (3.3 V, 27 C),
+bench of signoff/anode_mux.toml, signoff/amux_tia.toml and signoff/amux_bias.toml at the four locked corners: tt (3.3 V, 27 C),
 ss_cold (ss, 3.0 V, -20 C, wcs passives), ss_hot (ss, 3.0 V, 85 C, wcs) and ff_hot (ff, 3.6 V, 85 C,
 bcs). "Extracted" means the whole circuit with the array, both TIAs and the bias generator extracted
 from their layouts (devices and wiring capacitance) and the level shifters on their schematics. The
@@ -116,33 +116,34 @@ Crossings).
 
 | Parameter | Conditions | tt | Worst over the locked corners | Limit | Source |
 |---|---|---|---|---|---|
-| Differential gain | slope of the least-squares line over +-200 mV | 5.03 V/V | 4.14 (ss_hot) to 5.83 V/V (ss_cold) | none | extracted, CI |
-| Gain over the crossings | | | 3.81 (ff_bcs_hot_lv) to 6.59 V/V (ff_wcs_cold) | none | extracted, `make crossings` |
-| Gain over temperature | tt, 3.3 V, -20 to 85 C | -0.32 %/K on average | 5.89 V/V at -20 C, 4.20 V/V at 85 C | none | extracted, `make datasheet-plots` |
-| Gain over supply | tt, 27 C | | 4.80 V/V at 3.0 V, 5.24 V/V at 3.6 V | none | extracted, linearity at tt with --at vdd=3.0,3.6 |
+| Differential gain | slope of the least-squares line over +-200 mV | 5.04 V/V | 4.15 (ss_hot) to 5.83 V/V (ss_cold) | none | extracted, CI |
+| Gain over the crossings | | | 3.81 (ff_bcs_hot_lv) to 6.61 V/V (ff_wcs_cold) | none | extracted, `make crossings` |
+| Gain over temperature | tt, 3.3 V, -20 to 85 C | -0.32 %/K on average | 5.90 V/V at -20 C, 4.21 V/V at 85 C | none | extracted, `make datasheet-plots` |
+| Gain over supply | tt, 27 C | | 4.81 V/V at 3.0 V, 5.25 V/V at 3.6 V | none | extracted, linearity at tt with --at vdd=3.0,3.6 |
 | Gain over input common mode | tt, common mode VM - 0.3 V and VM + 0.3 V | | 5.00 and 4.96 V/V | none | extracted, linearity at tt with --at cm=-0.3,0.3 |
-| Nonlinearity | peak deviation from the line, % of the output span | 0.069% FS | 0.078% FS (ss_cold) | 1% FS | extracted, CI |
-| Nonlinearity over the crossings | | | 0.104% FS (ff_wcs_cold) | 1% FS | extracted, `make crossings` |
-| Gain mismatch, sigma | 16 mismatch samples, untrimmed | 0.141% | 0.141% (tt) | 1.5% (stretch 0.5%) | extracted, CI |
-| Input offset, sigma | same samples | 1.58 mV | 1.58 mV (tt) | 4 mV | extracted, CI |
-| Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 83 ns | 107 ns (ss_cold) | 250 ns | extracted, CI |
-| Settling after idle | first channel after a long idle (from the idle operating point) | 90 ns | 115 ns (ss_cold) | 250 ns | extracted, CI |
-| Settling after a stop | run low for 20 ns to 2 us, run low for 80 ns after a channel overloaded for 2.2 us, or the mask empty for 400 ns, then a full-scale channel | 92 ns | 117 ns (ss_cold) | 250 ns | extracted, CI (settling) |
-| Settling at 10 MHz | full-scale channel after the 200 ns break of a 10 MHz scan | 91 ns | 116 ns (ss_cold) | 250 ns | extracted, CI (settling) |
-| Overload recovery to 0.1% | after a channel at 0.8 V differential for 2.2 us, 40 ns break | 72 ns | 102 ns (ss_cold) | 250 ns | extracted, CI |
+| Nonlinearity | peak deviation from the line, % of the output span | 0.068% FS | 0.077% FS (ss_cold) | 1% FS | extracted, CI |
+| Nonlinearity over the crossings | | | 0.102% FS (ff_wcs_cold) | 1% FS | extracted, `make crossings` |
+| Gain mismatch, sigma | 16 mismatch samples, untrimmed | 0.125% | 0.125% (tt) | 1.5% (stretch 0.5%) | extracted, CI |
+| Input offset, sigma | same samples | 1.62 mV | 1.62 mV (tt) | 4 mV | extracted, CI |
+| Settling to 0.1% | full-scale channel to full-scale channel, from the enable edge | 82.5 ns | 107 ns (ss_cold) | 250 ns | extracted, CI |
+| Settling after idle | first channel after a long idle (from the idle operating point) | 89 ns | 115 ns (ss_cold) | 250 ns | extracted, CI |
+| Settling after a stop | run low for 20 ns to 2 us, run low for 80 ns after a channel overloaded for 2.2 us, or the mask empty for 400 ns, then a full-scale channel | 92 ns | 116 ns (ss_cold) | 250 ns | extracted, CI (settling) |
+| Settling at 10 MHz | full-scale channel after the 200 ns break of a 10 MHz scan | 90 ns | 116 ns (ss_cold) | 250 ns | extracted, CI (settling) |
+| Overload recovery to 0.1% | after a channel at 0.8 V differential for 2.2 us, 40 ns break | 71 ns | 101 ns (ss_cold) | 250 ns | extracted, CI |
 | Overload, then a stop | the same overload, then an 80 ns or 240 ns stop or the plain 40 ns break, 0.1% of the step | 92.5 / 91.5 / 83.7 ns | | 250 ns | extracted, `signoff sim signoff/anode_mux.toml overload_stop --corner tt` |
-| Error at the ADC's hold after overload | dwell 14, 50 MHz, the channel before at 0.8 V, % of the full-scale span | 0.0007% | 0.0029% (ss_cold) | 0.1% | extracted, CI |
+| Error at the ADC's hold after overload | dwell 14, 50 MHz, the channel before at 0.8 V, % of the full-scale span | 0.0009% | 0.0031% (ss_cold) | 0.1% | extracted, CI |
 | Output in overload | channel at 0.8 V differential | 3.29 V / 6 mV | 0.20 V from VDD and 0.23 V from VSS at ff_hot, within 14 mV of the rails elsewhere | none | extracted, CI |
-| Crosstalk | full-scale step on an unselected channel, 250 ns after | 0.000011% FS | 0.000021% FS (ss_cold) | 0.1% FS | extracted, CI |
-| Input noise | 100 Hz to 10 kHz, .noise estimate | 10.50 uVrms | 12.96 uVrms (ss_hot) | 10 uVrms (stretch, unmet) | extracted, CI |
-| Supply current | 3.3 V and 1.2 V rails with the bench current, mean over two scan slots | 1.318 mA | | 2 mA at tt | extracted, CI |
-| Supply current, still | 3.3 V rail, every enable low / one channel on | 1.320 / 1.273 mA | 1.336 / 1.289 mA (ff_hot) | none | extracted, CI (idle_supply) |
-| Start-up | both rails ramped from zero, VH, VL, VM and both outputs within 1% | 7.45 us | 8.43 us (ss_hot) | 20 us | extracted, CI |
-| TIA phase margin, 10 pF | channel on at zero / at full scale / every enable low, worse of common and differential mode | 82.7 / 82.6 / 83.0 deg | 78.8 / 78.8 / 79.3 deg (ff_hot) | 60 deg | extracted, CI |
-| TIA phase margin, 1 pF and 20 pF | every state and both modes | 87.7 and 76.1 deg | 85.1 and 69.5 deg (ff_hot) | 60 deg | extracted, CI |
-| TIA phase margin over the crossings | 10 / 1 / 20 pF | | 78.7 / 85.0 / 69.5 deg (ff_bcs_hot_lv) | 60 deg | extracted, `make crossings` |
-| TIA phase margin, one TIA alone | 10 pF, the array's bus and twice it, zero and full-scale bus current (tia_stability) | 79.7 deg | 77.2 deg (ff_hot) | 60 deg | extracted TIA, CI (signoff/amux_tia.toml) |
-| Loop crossover | channel on, 10 pF, common / differential mode | 41.1 / 34.3 MHz | | none | extracted, CI |
+| Crosstalk | full-scale step on an unselected channel, 250 ns after | 0.000011% FS | 0.000020% FS (ss_cold) | 0.1% FS | extracted, CI |
+| Input noise | 100 Hz to 10 kHz, .noise estimate | 10.51 uVrms | 12.96 uVrms (ss_hot) | 10 uVrms (stretch, unmet) | extracted, CI |
+| Supply current | 3.3 V and 1.2 V rails with the bench current, mean over two scan slots | 1.297 mA | | 2 mA at tt | extracted, CI |
+| Supply current, still | 3.3 V rail, every enable low / one channel on | 1.299 / 1.252 mA | 1.336 / 1.289 mA (ff_hot) | none | extracted, CI (idle_supply) |
+| Start-up | both rails ramped from zero, VH, VL, VM and both outputs within 1% | 8.19 us | 9.29 us (ss_hot) | 20 us | extracted, CI |
+| Bias generator start-up | the bias generator alone, its lines loaded by the gates they feed, every line within 1% | 7.10 us | 8.01 us (ss_hot) | 20 us | extracted bias generator, CI (signoff/amux_bias.toml) |
+| TIA phase margin, 10 pF | channel on at zero / at full scale / every enable low, worse of common and differential mode | 82.6 / 82.6 / 83.0 deg | 78.8 / 78.7 / 79.2 deg (ff_hot) | 60 deg | extracted, CI |
+| TIA phase margin, 1 pF and 20 pF | every state and both modes | 87.6 and 76.0 deg | 85.0 and 69.5 deg (ff_hot) | 60 deg | extracted, CI |
+| TIA phase margin over the crossings | 10 / 1 / 20 pF | | 78.6 / 85.0 / 69.4 deg (ff_bcs_hot_lv) | 60 deg | extracted, `make crossings` |
+| TIA phase margin, one TIA alone | 10 pF, the array's bus and twice it, zero and full-scale bus current (tia_stability) | 79.7 deg | 77.1 deg (ff_hot) | 60 deg | extracted TIA, CI (signoff/amux_tia.toml) |
+| Loop crossover | channel on, 10 pF, common / differential mode | 40.7 / 33.9 MHz | | none | extracted, CI |
 
 The gain follows the on-resistance of the transfer gates and Rf. It falls at hot, because the mobility
 falls, and rises with VDD, because the gates of the transfer gates sit at the rails. No row bounds the
@@ -322,6 +323,13 @@ whatever PD does, and the start-up bench (PD low) and the powerdown bench (PD hi
 ramp) both see no enable rise. The PD level shifter wakes low as well, so while VDDD is still off the
 analog part starts, and it stops once VDDD is up with PD high.
 
+Over the crossings (`make crossings`, the powerdown bench at a 10 ns step) the standby current is
+0.098 uA at worst (ff_bcs_hot_lv) and the wake-up 10.8 to 12.2 us. Power-down entered from a running
+channel overloaded at 0.8 V, with the channel left enabled through the sleep and its input moved to
+positive full scale just before PD falls, wakes in 11.44 us at tt and 12.52 us at ss_hot, the same as
+from power-up (`signoff sim benches/blocks.toml powerdown_cycle --corner tt,ss_hot`, extracted). The
+other corners were not run for that sequence.
+
 The wake-up is set by VH. The gates of the eighteen PMOS tails hang on it, and its 10 uA branch slews
 them down by about 1 V and then settles with a time constant near 1.7 us. The outputs' common mode
 follows, because any difference between the NMOS and PMOS tail currents flows through Rf.
@@ -441,8 +449,12 @@ headroom against matching and flicker noise.
 
 ## Verification status
 
-signoff/anode_mux.toml, signoff/amux_array.toml and signoff/amux_tia.toml all end in SIGNOFF PASS in
-the CI run of 2026-12-26. The stretch noise row is missed, which does not fail a run, and stands with its best figures
-in signoff/pending, beside the bias generator, which is not drawn yet, and a tool row: Magic extracts
-no well junction, so the extracted TIAs lack the one of the input pair's well on the tail, and the own
-row tia_stability_well adds it at tt (79.74 degrees with and without it).
+signoff/anode_mux.toml, signoff/amux_array.toml, signoff/amux_tia.toml and signoff/amux_bias.toml all
+end in SIGNOFF PASS in the clean-clone CI run of 2026-12-26. The stretch noise row is missed, which does
+not fail a run, and stands with its best figures in signoff/pending beside a tool row: Magic extracts no
+well junction, so the extracted TIAs lack the one of the input pair's well on the tail, and the own row
+tia_stability_well adds it at tt (79.7 degrees with and without it). That CI run took 36 min 0 s, over the
+30 minutes that CI aims at, and its deck benches 239 CPU-minutes, over their 189 (doc/failures.md,
+section Dummies in the extracted netlists). The figures of `make interface`, `make datasheet-plots`,
+`make long-scan` and `make crossings` come from runs on the same circuits and layouts made before that
+CI run. The level shifters are simulated from their schematics.
