@@ -476,8 +476,9 @@ settling, stability and noise moved by less than 0.4% at their worst corners (10
 ss_cold, 78.75 to 78.69 degrees at ff_hot, 12.96 uVrms at ss_hot in both). The gain mismatch reads
 0.125% against 0.141%, from the same seeds drawn over a netlist with more devices.
 
-**Run time.** The clean-clone CI run with all of this took 40 minutes, and its deck benches about
-250 CPU-minutes, over the 30 minutes and 189 CPU-minutes that CI aims at. Magic's netlists keep 196
+**Run time.** The first clean-clone CI run with all of this took 40 minutes, and its deck benches about
+250 CPU-minutes. The last one, with the stability bench's shunt below, took 36 min 0 s and 239
+CPU-minutes, still over the 30 minutes and 189 CPU-minutes that CI aims at. Magic's netlists keep 196
 shorted dummy transistors, and without them the crosstalk bench ran about a quarter faster, but drawing
 the dummies as gate poly alone broke the DC search of the model bench's array run, and that change was
 taken back (design failure "Dummies in the extracted netlists"). The stability bench, whose DC search
