@@ -314,9 +314,9 @@ against 2.8 nA at tt).
 
 | Parameter | Conditions | tt | Worst over the locked corners | Limit | Source |
 |---|---|---|---|---|---|
-| Standby current | VDD and VDDD together, PD high, bench current off, every enable low, from a transient | 2.8 nA | 0.12 uA (ff_hot) | 1 uA | extracted, powerdown bench |
-| Wake-up | from PD falling until VL, VH, VM and both outputs stay within 1% and a channel enabled at the same edge within 0.1% of its step | 11.4 us | 12.5 us (ss_hot) | 20 us | extracted, powerdown bench |
-| Enables seen high | both rails ramped from zero with PD high | 0 | 0 | 0 | extracted, powerdown bench |
+| Standby current | VDD and VDDD together, PD high, bench current off, every enable low, from a transient | 2.8 nA | 0.12 uA (ff_hot) | 1 uA | extracted, CI (powerdown bench) |
+| Wake-up | from PD falling until VL, VH, VM and both outputs stay within 1% and a channel enabled at the same edge within 0.1% of its step | 11.4 us | 12.5 us (ss_hot) | 20 us | extracted, CI (powerdown bench) |
+| Enables seen high | both rails ramped from zero with PD high | 0 | 0 | 0 | extracted, CI (powerdown bench) |
 
 PD is never what holds the mux off at power-up. The enables' level shifters wake with their outputs low
 whatever PD does, and the start-up bench (PD low) and the powerdown bench (PD high while both rails

@@ -429,6 +429,14 @@ outputs' common mode follows it, because a tail current error flows through Rf. 
 apart then read 11.9 and 12.2 us. The post now takes each line's final value from an exponential through its last
 three microseconds, and runs of 22 and 25 us agree within 10 ns (12.525 and 12.517 us at ss_hot).
 
+## A mismatch sample without a DC point
+
+With power-down in and the bias generator extracted, mismatch sample 7 at tt lost the DC point of
+channel 6 (gmin, source stepping and the transient start all failed) in a `make typical` run. The bench
+started only VM and the outputs at mid-rail. Starting the bus nodes IOP and ION there as well found the
+point, with outputs equal to 2e-8 V to a run with 100 TOhm shunts, and all 32 samples of the next runs
+converged.
+
 ## Power-down bench step
 
 A 20 ns step limit halved the power-down bench's run time, and it passed at the four locked corners, but
